@@ -2,7 +2,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps bench test pytest signoff clean
 
-all: logic
+all: logic layout
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -96,3 +96,29 @@ tc-planted-offset: logic
 
 datasheet-plots:
 	python3 scripts/datasheet_plots.py
+
+# LAYOUT
+# Magic's generator draws the resistor unit, and layout/draw_core.py places and wires every block.
+PYTHON_EXE ?= python3
+LAYOUT_CELLS := kr_pnp_array kr_res_array
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+RES_UNIT_GDS := build/layout/devices/kr_res_unit.gds
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT_GDS)
+
+$(RES_UNIT_GDS): layout/res_unit.tcl
+	test -n "$(PDK_ROOT)"
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/res_unit.tcl \
+	  > $(dir $@)res_unit.log 2>&1 || { cat $(dir $@)res_unit.log; exit 1; }
+	test -s $@
+
+$(LAYOUT_GDS) &: layout/draw_core.py scripts/gen_res_array.py $(RES_UNIT_GDS)
+	test -n "$(PDK_ROOT)"
+	$(PYTHON_EXE) layout/draw_core.py
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py

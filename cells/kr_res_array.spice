@@ -12,7 +12,7 @@ XR0_4 r0_3 r0_4 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR0_5 r0_4 r0_5 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR0_6 r0_5 e2 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 
-* R1a and R1b, 40 units each, a to ma to vss
+* R1a and R1b, 32 and 48 units, a to ma to vss
 XR1a_1 a r1a_1 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR1a_2 r1a_1 r1a_2 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR1a_3 r1a_2 r1a_3 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
@@ -44,15 +44,7 @@ XR1a_28 r1a_27 r1a_28 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR1a_29 r1a_28 r1a_29 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR1a_30 r1a_29 r1a_30 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR1a_31 r1a_30 r1a_31 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR1a_32 r1a_31 r1a_32 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR1a_33 r1a_32 r1a_33 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR1a_34 r1a_33 r1a_34 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR1a_35 r1a_34 r1a_35 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR1a_36 r1a_35 r1a_36 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR1a_37 r1a_36 r1a_37 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR1a_38 r1a_37 r1a_38 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR1a_39 r1a_38 r1a_39 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR1a_40 r1a_39 ma vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR1a_32 r1a_31 ma vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR1b_1 ma r1b_1 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR1b_2 r1b_1 r1b_2 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR1b_3 r1b_2 r1b_3 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
@@ -92,9 +84,17 @@ XR1b_36 r1b_35 r1b_36 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR1b_37 r1b_36 r1b_37 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR1b_38 r1b_37 r1b_38 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR1b_39 r1b_38 r1b_39 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR1b_40 r1b_39 vss vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR1b_40 r1b_39 r1b_40 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR1b_41 r1b_40 r1b_41 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR1b_42 r1b_41 r1b_42 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR1b_43 r1b_42 r1b_43 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR1b_44 r1b_43 r1b_44 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR1b_45 r1b_44 r1b_45 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR1b_46 r1b_45 r1b_46 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR1b_47 r1b_46 r1b_47 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR1b_48 r1b_47 vss vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 
-* R2a and R2b, 40 units each, b to mb to vss
+* R2a and R2b, 32 and 48 units, b to mb to vss
 XR2a_1 b r2a_1 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR2a_2 r2a_1 r2a_2 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR2a_3 r2a_2 r2a_3 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
@@ -126,15 +126,7 @@ XR2a_28 r2a_27 r2a_28 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR2a_29 r2a_28 r2a_29 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR2a_30 r2a_29 r2a_30 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR2a_31 r2a_30 r2a_31 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR2a_32 r2a_31 r2a_32 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR2a_33 r2a_32 r2a_33 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR2a_34 r2a_33 r2a_34 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR2a_35 r2a_34 r2a_35 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR2a_36 r2a_35 r2a_36 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR2a_37 r2a_36 r2a_37 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR2a_38 r2a_37 r2a_38 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR2a_39 r2a_38 r2a_39 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR2a_40 r2a_39 mb vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR2a_32 r2a_31 mb vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR2b_1 mb r2b_1 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR2b_2 r2b_1 r2b_2 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR2b_3 r2b_2 r2b_3 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
@@ -174,5 +166,13 @@ XR2b_36 r2b_35 r2b_36 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR2b_37 r2b_36 r2b_37 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR2b_38 r2b_37 r2b_38 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 XR2b_39 r2b_38 r2b_39 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
-XR2b_40 r2b_39 vss vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR2b_40 r2b_39 r2b_40 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR2b_41 r2b_40 r2b_41 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR2b_42 r2b_41 r2b_42 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR2b_43 r2b_42 r2b_43 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR2b_44 r2b_43 r2b_44 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR2b_45 r2b_44 r2b_45 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR2b_46 r2b_45 r2b_46 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR2b_47 r2b_46 r2b_47 vss sky130_fd_pr__res_high_po w=2.85 l=14.66
+XR2b_48 r2b_47 vss vss sky130_fd_pr__res_high_po w=2.85 l=14.66
 .ends kr_res_array

@@ -10,7 +10,8 @@ PORTS = "a b e2 ma mb vss"
 UNIT_WIDTH = 2.85  # um, holds each tap ratio to about 0.1 % per half
 UNIT_LENGTH = 14.66  # um, sets R0 for 10 uA at tt and 27 C
 R0_UNITS = 6
-R1_UNITS = 80  # R1 = R2, split in equal halves at ma and mb
+R1_UNITS = 80  # R1 = R2
+UPPER_UNITS = 32  # above the tap, so ma and mb sit at 0.6 VBE and the input pair keeps headroom at fs, 125 C
 
 
 def string(label, start, end, units, width, length):
@@ -20,11 +21,12 @@ def string(label, start, end, units, width, length):
             for index in range(units)]
 
 
-def subcircuit(r0_units=R0_UNITS, r1_units=R1_UNITS, width=UNIT_WIDTH, length=UNIT_LENGTH,
-               name="kr_res_array"):
-    if r0_units < 1 or r1_units < 2 or r1_units % 2:
-        raise ValueError(f"R0 needs at least one unit and R1 an even count, got {r0_units} and {r1_units}")
-    half = r1_units // 2
+def subcircuit(r0_units=R0_UNITS, r1_units=R1_UNITS, upper_units=UPPER_UNITS, width=UNIT_WIDTH,
+               length=UNIT_LENGTH, name="kr_res_array"):
+    if r0_units < 1 or not 0 < upper_units < r1_units:
+        raise ValueError(f"R0 needs at least one unit and R1 a unit on each side of its tap, got {r0_units}, "
+                         f"{upper_units} and {r1_units - upper_units}")
+    lower_units = r1_units - upper_units
     lines = [
         "* Typed out by scripts/gen_res_array.py. Change the script, not this file.",
         f".subckt {name} {PORTS}",
@@ -35,13 +37,13 @@ def subcircuit(r0_units=R0_UNITS, r1_units=R1_UNITS, width=UNIT_WIDTH, length=UN
         f"* R0, {r0_units} units from b to e2",
         *string("R0", "b", "e2", r0_units, width, length),
         "",
-        f"* R1a and R1b, {half} units each, a to ma to vss",
-        *string("R1a", "a", "ma", half, width, length),
-        *string("R1b", "ma", "vss", half, width, length),
+        f"* R1a and R1b, {upper_units} and {lower_units} units, a to ma to vss",
+        *string("R1a", "a", "ma", upper_units, width, length),
+        *string("R1b", "ma", "vss", lower_units, width, length),
         "",
-        f"* R2a and R2b, {half} units each, b to mb to vss",
-        *string("R2a", "b", "mb", half, width, length),
-        *string("R2b", "mb", "vss", half, width, length),
+        f"* R2a and R2b, {upper_units} and {lower_units} units, b to mb to vss",
+        *string("R2a", "b", "mb", upper_units, width, length),
+        *string("R2b", "mb", "vss", lower_units, width, length),
         f".ends {name}",
     ]
     return "\n".join(lines) + "\n"

@@ -50,8 +50,7 @@ def test_committed_cell_topology():
     assert re.search(r"^\.subckt kr_res_array a b e2 ma mb vss$", text, re.M)
     assert " m=" not in text
     found = units(text)
-    r0, r1 = gen_res_array.R0_UNITS, gen_res_array.R1_UNITS
-    assert r1 % 2 == 0
+    r0, r1, upper = gen_res_array.R0_UNITS, gen_res_array.R1_UNITS, gen_res_array.UPPER_UNITS
     assert len(found) == r0 + 2 * r1
     assert {unit[3] for unit in found} == {"vss"}
     assert {(unit[4], unit[5]) for unit in found} == {(gen_res_array.UNIT_WIDTH, gen_res_array.UNIT_LENGTH)}
@@ -59,10 +58,10 @@ def test_committed_cell_topology():
     r0_units = [unit for unit in found if unit[0].startswith("XR0_")]
     assert chain(r0_units, "b", "e2") == r0
     for group, start, tap in (("XR1", "a", "ma"), ("XR2", "b", "mb")):
-        upper = [unit for unit in found if unit[0].startswith(group + "a_")]
-        lower = [unit for unit in found if unit[0].startswith(group + "b_")]
-        assert chain(upper, start, tap) == r1 // 2
-        assert chain(lower, tap, "vss") == r1 // 2
+        above = [unit for unit in found if unit[0].startswith(group + "a_")]
+        below = [unit for unit in found if unit[0].startswith(group + "b_")]
+        assert chain(above, start, tap) == upper
+        assert chain(below, tap, "vss") == r1 - upper
 
 
 def test_ratio_within_half_a_percent_of_the_chosen_m():
@@ -70,7 +69,11 @@ def test_ratio_within_half_a_percent_of_the_chosen_m():
     assert gen_res_array.R1_UNITS / gen_res_array.R0_UNITS == pytest.approx(13.3041, rel=0.005)
 
 
-@pytest.mark.parametrize("r0_units, r1_units", [(0, 80), (6, 79), (6, 0)])
-def test_refuses_odd_or_empty_counts(r0_units, r1_units):
+def test_taps_at_three_fifths():
+    assert 1 - gen_res_array.UPPER_UNITS / gen_res_array.R1_UNITS == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("r0_units, r1_units, upper_units", [(0, 80, 32), (6, 80, 0), (6, 80, 80), (6, 0, 0)])
+def test_refuses_empty_counts(r0_units, r1_units, upper_units):
     with pytest.raises(ValueError):
-        gen_res_array.subcircuit(r0_units, r1_units)
+        gen_res_array.subcircuit(r0_units, r1_units, upper_units)
