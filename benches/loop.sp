@@ -39,7 +39,7 @@ RL3 iout3 lo3 1k
 
 * every node of the loop seeded near its solution: with pg, a and b alone the operating point at ss_cold
 * needed ngspice's transient fallback
-.nodeset v(pg)={vdd-0.8} v(a)=0.8 v(b)=0.8 v(ma)=0.4 v(mb)=0.4 v(x)={vdd-0.8} v(inp)=0.4 v(inn)=0.4
+.nodeset v(pg)={vdd-0.8} v(a)=0.8 v(b)=0.8 v(ma)=0.48 v(mb)=0.48 v(x)={vdd-0.8} v(inp)=0.48 v(inn)=0.48
 .control
 op
 print v(pg) v(a) v(b) v(ma) v(mb) v(x) i(vl0)

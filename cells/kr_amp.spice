@@ -1,6 +1,6 @@
 .subckt kr_amp vdd vss inp inn out ibias dacp dacn cal
 * TAIL
-XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one core unit, 2.5 uA
+XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one core unit, 2.5 uA
 
 * INPUT PAIR
 * Bulk on the shared source, which keeps the pair's drain headroom at 0.27 V of common mode and ff_hot
@@ -15,31 +15,37 @@ XM4 dacp dacn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64
 * Cascoded driver against stacked unit copies, so the output follows vdd and the gain holds at ff_hot
 XM6 casc dacp vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gate drop at dacn level, small gate for a fast first stage
 XMC out vcasc casc vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, so its drop leaves XM6 0.2 V
-XM7a1 m7a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit pairs in series, 1.2 uA and twice the output resistance of a unit
-XM7a2 out ibias m7a vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM7b1 m7b ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM7b2 out ibias m7b vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM7c1 m7c ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM7c2 out ibias m7c vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM7d1 m7d ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM7d2 out ibias m7d vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM7a1 m7a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit pairs in series, 1.2 uA and twice the output resistance of a unit
+XM7a2 out ibias m7a vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM7b1 m7b ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM7b2 out ibias m7b vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM7c1 m7c ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM7c2 out ibias m7c vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM7d1 m7d ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM7d2 out ibias m7d vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CASCODE BIAS
-XMB1 vcasc ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter unit, 0.7 uA
+XMB1 vcasc ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter unit, 0.7 uA
 XMB2 vcasc vcasc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long, one gate drop plus 0.2 V
 
 * COMPENSATION
-* The switch sits on the output side, so the open branch hangs on dacp alone and its plate stays inside the rails
-XSC ccsw cal out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few kOhm in series with Rz
+* The switch sits on the output side, so the open branch hangs on dacp alone and its plate stays inside the rails.
+* It is a transmission gate because out rests at pg, which is below the PMOS threshold at sf, -25 C and 1.62 V
+* (400 kOhm there, Cc effectively open) and too near vdd for the NMOS at ff, 125 C and 1.98 V.
+XSC ccsw cal out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few kOhm in series with Rz while pg is high
+XSCN ccsw calb out vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ conducts while pg is low
 XRZ ccsw ccrz vss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 65 kOhm, zero near the output pole
-XCC ccrz dacp sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, 0.36 MHz loop crossing with feedback factor 0.5
+XCCa ccrz dacp sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ four 24 um units, 4.6 pF: the gates on pg make the output pole, so Cc sets the crossing below it
+XCCb ccrz dacp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCCc ccrz dacp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCCd ccrz dacp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * CALIBRATION-MODE RESTORING SINK
 * With Cc open, dacp alone would integrate each trial for about 17 us and carry it into the next one.
 * XMR sinks a copy of its own normal-mode current, with its gate held on XCR from the moment cal rises,
 * so it pulls dacp back to the normal-mode level without moving the threshold.
 XIC calb cal vdd vss kr_amp_inv
-XMRP restore ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.13 uA, above the pair's imbalance for an 8 mV trial
+XMRP restore ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.13 uA, above the pair's imbalance for an 8 mV trial
 XMR restore hold vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate drop near dacp's, so Vds barely moves at the switch-over
 XSHN hold calb restore vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ both polarities, so the junction leakage at ff_hot partly cancels
 XSHP hold cal restore vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the partner of XSHN

@@ -7,8 +7,8 @@ XIK1 clkb clk vdd vss kr_cs_inv
 * C_hold keeps pg while the amplifier is a comparator. At 3.2 pF pg moves 0.3 mV at tt and 1.3 mV at
 * ff_hot within a calibration interval (refcal pg_droop_mv), mostly charge from the DAC's gates as the
 * code changes; leakage is small with MS and the hold switch at L = 1 um.
-XCH pg vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF: larger lowers the phase margin through the output pole, smaller raises the kick
-XSHN amp_out calb pg vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=1 for leakage
+XCH pg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF beside about 10 pF of unit gates on pg: larger lowers the phase margin, smaller raises the kick
+XSHN amp_out calb pg vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ l=1 for leakage, w=6 so its 4 kOhm with pg's gates sits well above the crossing
 XSHP amp_out cal pg vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the loop at pg near vdd - 0.67 V
 
 * INPUT SWITCHES
@@ -19,10 +19,10 @@ XSS mb cal inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 
 * SIGN READER
 * The replica of M1 trips where amp_out equals the held pg, against a sink carrying one unit's copy
-XRP nr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ quarter-unit copy for the sink
+XRP nr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter-unit copy for the sink
 XRN nr nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the sink, l=4 so XRS copies it closely
 XRS rd nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XRN, one quarter unit
-XRR rd amp_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ replica of M1 at its current density
+XRR rd amp_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ replica of M1 at its current density
 
 * Outside calibration amp_out equals pg, so rd would rest mid-rail and the inverters behind it would
 * draw crowbar current. rd is held low while cal is low.

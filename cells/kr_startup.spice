@@ -6,7 +6,7 @@ XMS pg msg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 * A copy of the core current in RS drives the sense device. Release is near two thirds of the corner's
 * output current at tt, three quarters at ss_cold, where the amplifier needs the most error to resolve,
 * and half at ff_hot, where the sense threshold is lowest (startup_release)
-XMP vs pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one unit, 2.5 uA at nominal
+XMP vs pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one unit, 2.5 uA at nominal
 XRS vs vss vss sky130_fd_pr__res_high_po w=0.35 l=330 $ threshold over RS sets the release, so it rises at ss_cold
 XMN msg vs vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense, threshold near 0.5 V
 
@@ -21,7 +21,7 @@ XMU msg vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 
 XIH1 msgb msg vdd vss kr_su_inv
 XIH2 msgd msgb vdd vss kr_su_inv
 XMH2 h1 msgd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch at vdd, small drop against the copy's
-XMH1 vs pg h1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ quarter unit
+XMH1 vs pg h1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter unit
 .ends kr_startup
 
 .subckt kr_su_inv y a vdd vss
