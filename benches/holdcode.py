@@ -17,6 +17,12 @@ import numpy as np
 BRANCHES = 4
 BITS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
+# LOGIC IMAGE
+# ngspice lowers the case of the d_cosim model line, so a path that holds capitals never reaches Icarus.
+# The image is linked into the run folder under a lower-case name, and the deck names the link from there.
+LOGIC_IMAGE = "build/logic/kr_cal_sar_cosim.vvp"
+LOGIC_LINK = "kr_cal_sar_cosim.vvp"
+
 CALIBRATE = """* klarefcal calibration for a held-code sweep
 .include {header}
 .include {netlist}
@@ -25,7 +31,7 @@ CALIBRATE = """* klarefcal calibration for a held-code sweep
 option temp = {temp} method = gear
 save v(vdd) v(done) {bits}
 tran 10n 110u 0 50n uic
-wrdata {folder}/calibrate_wave v(vdd) v(done) {bits}
+wrdata calibrate_wave v(vdd) v(done) {bits}
 .endc
 .end
 """
@@ -44,7 +50,7 @@ foreach point {points}
   meas tran i1 avg i(vl1) from=25u to=30u
   meas tran i2 avg i(vl2) from=25u to=30u
   meas tran i3 avg i(vl3) from=25u to=30u
-  echo "$point $&i0 $&i1 $&i2 $&i3" >> {folder}/sweep_points
+  echo "$point $&i0 $&i1 $&i2 $&i3" >> sweep_points
   destroy all
 end
 .endc
@@ -81,10 +87,29 @@ def inline(path):
         if match and match.group(1).startswith(str(ROOT)) and "kr_cal_sar_cosim" not in match.group(1):
             lines.append(inline(match.group(1)))
         elif match and "kr_cal_sar_cosim" in match.group(1):
-            lines.append(Path(match.group(1)).read_text().replace("$ROOT", str(ROOT)))
+            lines.append(logic_model(match.group(1)))
         else:
             lines.append(line)
     return "\n".join(lines)
+
+
+def logic_model(path):
+    """The logic's subcircuit, with d_cosim pointed at the link in the run folder."""
+    text, count = re.subn(rf'sim_args\s*=\s*\[\s*"\$ROOT/{re.escape(LOGIC_IMAGE)}"\s*\]', f'sim_args=["./{LOGIC_LINK}"]',
+                          Path(path).read_text())
+    if count != 1:
+        raise RuntimeError(f"{path}: no single d_cosim model on $ROOT/{LOGIC_IMAGE}")
+    return text
+
+
+def link_logic(folder):
+    image = ROOT / LOGIC_IMAGE
+    if not image.is_file():
+        raise RuntimeError(f"{image} is missing; make logic builds it")
+    link = Path(folder) / LOGIC_LINK
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    return link
 
 
 def wave(path, vectors):
@@ -105,10 +130,14 @@ def run(deck_text, folder, name):
         raise RuntimeError(f"ngspice failed on {deck}, see {log}")
 
 
-def calibrated_code(folder, header, netlist, temp):
+def calibrate_deck(folder, header, netlist, temp):
+    link_logic(folder)
     bits = " ".join(f"v({bit})" for bit in BITS)
-    text = CALIBRATE.format(header=header, netlist=netlist, fixture=fixture(), temp=temp, bits=bits, folder=folder)
-    run(text, folder, "calibrate")
+    return CALIBRATE.format(header=header, netlist=netlist, fixture=fixture(), temp=temp, bits=bits)
+
+
+def calibrated_code(folder, header, netlist, temp):
+    run(calibrate_deck(folder, header, netlist, temp), folder, "calibrate")
     data = wave(folder / "calibrate_wave", 8)
     supply = data[-1, 1]
     if data[-1, 3] < supply / 2:
@@ -117,10 +146,14 @@ def calibrated_code(folder, header, netlist, temp):
     return int("".join("1" if level else "0" for level in levels), 2)
 
 
-def held_sweep(folder, header, netlist, code, points, set_point, supply="{vdd}"):
+def sweep_deck(header, netlist, code, points, set_point, supply="{vdd}"):
     loads = " ".join(f"i(vl{b})" for b in range(BRANCHES))
-    text = SWEEP.format(header=header, netlist=netlist, fixture=fixture(code, supply), loads=loads,
-                        points=" ".join(f"{point:g}" for point in points), set_point=set_point, folder=folder)
+    return SWEEP.format(header=header, netlist=netlist, fixture=fixture(code, supply), loads=loads,
+                        points=" ".join(f"{point:g}" for point in points), set_point=set_point)
+
+
+def held_sweep(folder, header, netlist, code, points, set_point, supply="{vdd}"):
+    text = sweep_deck(header, netlist, code, points, set_point, supply)
     (folder / "sweep_points").unlink(missing_ok=True)
     run(text, folder, "sweep")
     data = measure.read_wrdata(folder / "sweep_points")

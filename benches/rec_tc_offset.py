@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,11 +12,92 @@ import holdcode  # noqa: E402
 import measure  # noqa: E402
 from offset_post import offsets  # noqa: E402
 
-# PLANTED OFFSET
-# The shift is added to the kit's own delvto of one input device, which already holds the corner's threshold
-# shift and any mismatch draw, so it must be read back rather than overwritten.
-PAIR_DEVICE = "@m.xdut.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]"
+# INPUT DEVICE
+# An extracted amplifier is flat, names its devices by Magic's index and holds one device a finger, so the
+# input device is found by its connections. Each of its devices has its gate on the port that the top level
+# ties to inp, and its drain or source on the port tied to dacp.
+TOP_CELL = "klarefcal"
+AMP_CELL = "kr_amp"
+GATE_NET = "inp"
+DRAIN_NET = "dacp"
+BENCH_INSTANCE = "xdut"
+MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 
+
+def spice_lines(text):
+    """Lines of a SPICE text in lower case, with comments dropped and continuations joined."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = re.sub(r"\s[$;].*", "", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """{name: (ports, elements)} of every subcircuit, each element as its words without parameters."""
+    found, name = {}, None
+    for line in spice_lines(text):
+        words = [word for word in line.split() if "=" not in word]
+        if words[0] == ".subckt":
+            name = words[1]
+            found[name] = (words[2:], [])
+        elif words[0] == ".ends":
+            name = None
+        elif name:
+            found[name][1].append(words)
+    return found
+
+
+def amp_ports(top_text, ports):
+    """The amplifier's instance in the top level, and its own ports that the top level ties to inp and dacp."""
+    top = subcircuits(top_text).get(TOP_CELL)
+    if top is None:
+        raise RuntimeError(f"the top level holds no subcircuit {TOP_CELL}")
+    instances = [words for words in top[1] if words[0].startswith("x") and words[-1] == AMP_CELL]
+    if len(instances) != 1:
+        raise RuntimeError(f"the top level holds {len(instances)} instances of {AMP_CELL}, not one")
+    instance, nodes = instances[0][0], instances[0][1:-1]
+    if len(nodes) != len(ports):
+        raise RuntimeError(f"{instance} has {len(nodes)} nodes, and {AMP_CELL} has {len(ports)} ports")
+    found = []
+    for net in (GATE_NET, DRAIN_NET):
+        if nodes.count(net) != 1:
+            raise RuntimeError(f"the top level ties {net} to {nodes.count(net)} ports of {instance}, not one")
+        found.append(ports[nodes.index(net)])
+    return instance, *found
+
+
+def input_devices(netlist_text, top_text):
+    """delvto vectors of every device of the input pair on inp, as ngspice names them in the bench."""
+    cells = subcircuits(netlist_text)
+    if AMP_CELL not in cells:
+        raise RuntimeError(f"the netlist holds no subcircuit {AMP_CELL}")
+    ports, elements = cells[AMP_CELL]
+    instance, gate, drain = amp_ports(top_text, ports)
+    vectors = []
+    for words in elements:
+        if words[0].startswith("x") and len(words) == 6 and MOS_MODEL.fullmatch(words[5]):
+            device = f"{words[0]}.m{words[5]}"
+        elif words[0].startswith("m") and len(words) >= 6:
+            device = words[0]
+        else:
+            continue
+        if words[2] == gate and drain in (words[1], words[3]):
+            vectors.append(f"@m.{BENCH_INSTANCE}.{instance}.{device}[delvto]")
+    if not vectors:
+        raise RuntimeError(f"{AMP_CELL} holds no MOS device with its gate on {gate} and its drain or source on "
+                           f"{drain}, so no offset can be planted")
+    return vectors
+
+
+# PLANTED OFFSET
+# The shift is added to the kit's own delvto of each input device, which already holds the corner's threshold
+# shift and any mismatch draw, so it must be read back rather than overwritten.
 PLANT = """let planted = {device} + ({shift:.6e})
 alter {device} = $&planted"""
 
@@ -28,14 +110,14 @@ option temp = 27 method = gear
 {plant}
 save v(vdd) v(done) v(cal) v(xdut.ma) v(xdut.mb) {bits}
 tran 10n 120u 0 50n uic
-wrdata {folder}/calibrate_wave v(vdd) v(done) v(cal) v(xdut.ma) v(xdut.mb) {bits}
+wrdata calibrate_wave v(vdd) v(done) v(cal) v(xdut.ma) v(xdut.mb) {bits}
 .endc
 .end
 """
 
 
-def plant_lines(shift_mv):
-    return PLANT.format(device=PAIR_DEVICE, shift=shift_mv * 1e-3)
+def plant_lines(devices, shift_mv):
+    return "\n".join(PLANT.format(device=device, shift=shift_mv * 1e-3) for device in devices)
 
 
 def with_plant(template, plant):
@@ -46,11 +128,14 @@ def with_plant(template, plant):
     return template.replace(marker, marker + plant + "\n")
 
 
-def calibrate(folder, header, netlist, plant, vdd):
+def calibrate_deck(folder, header, netlist, plant):
+    holdcode.link_logic(folder)
     bits = " ".join(f"v({bit})" for bit in holdcode.BITS)
-    text = CALIBRATE.format(header=header, netlist=netlist, fixture=holdcode.fixture(), plant=plant, bits=bits,
-                            folder=folder)
-    holdcode.run(text, folder, "calibrate")
+    return CALIBRATE.format(header=header, netlist=netlist, fixture=holdcode.fixture(), plant=plant, bits=bits)
+
+
+def calibrate(folder, header, netlist, plant, vdd):
+    holdcode.run(calibrate_deck(folder, header, netlist, plant), folder, "calibrate")
     return read_calibration(folder / "calibrate_wave", vdd)
 
 
@@ -73,7 +158,11 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    plant = plant_lines(shift_mv)
+    try:
+        devices = input_devices(Path(netlist).read_text(), (ROOT / "cells" / "klarefcal.spice").read_text())
+    except RuntimeError as error:
+        sys.exit(f"rec_tc_offset: {error}")
+    plant = plant_lines(devices, shift_mv)
 
     code, raw, residual = calibrate(folder, header, netlist, plant, vdd)
 

@@ -39,14 +39,20 @@ DEAD_UA = 5.0
 REGULATION_MV = 20.0
 
 
+def regulation(time, current, ma, mb, window=5e-6):
+    """Final current, largest tap difference in mV over the window, and whether the core regulates."""
+    last = time >= time[-1] - window
+    final = current[last].mean()
+    error_mv = np.abs(ma[last] - mb[last]).max() * 1e3
+    return final, error_mv, final * 1e6 >= DEAD_UA and error_mv <= REGULATION_MV
+
+
 def main(folder, codes):
     for code in codes:
         data = read_columns(Path(folder) / f"startup_{code}", 8)
         time, current = data[:, 0], data[:, 1]
-        last = time >= time[-1] - 5e-6
-        final = current[last].mean()
-        error_mv = np.abs(data[last, 5] - data[last, 7]).max() * 1e3
-        if final * 1e6 < DEAD_UA or error_mv > REGULATION_MV:
+        final, error_mv, regulated = regulation(time, current, data[:, 5], data[:, 7])
+        if not regulated:
             # A core that never reached regulation is reported at the run's length, which exceeds the row.
             print(f"code {int(code):06b}: {final * 1e6:.3f} uA and {error_mv:.1f} mV between the taps at the end, "
                   "not in regulation within the run")
