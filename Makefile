@@ -98,9 +98,9 @@ datasheet-plots:
 	python3 scripts/datasheet_plots.py
 
 # LAYOUT
-# Magic's generator draws the resistor unit, and layout/draw_core.py places and wires every block.
+# Magic's generator draws the devices, and layout/draw_core.py places and wires every block.
 PYTHON_EXE ?= python3
-LAYOUT_CELLS := kr_pnp_array kr_res_array
+LAYOUT_CELLS := kr_pnp_array kr_res_array kr_core_mirror kr_trim_dac kr_amp
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 RES_UNIT_GDS := build/layout/devices/kr_res_unit.gds
 
@@ -119,6 +119,42 @@ $(RES_UNIT_GDS): layout/res_unit.tcl
 $(LAYOUT_GDS) &: layout/draw_core.py scripts/gen_res_array.py $(RES_UNIT_GDS)
 	test -n "$(PDK_ROOT)"
 	$(PYTHON_EXE) layout/draw_core.py
+
+MIRROR_DEVICES_GDS := build/layout/devices/kr_mirror_devices.gds
+
+$(MIRROR_DEVICES_GDS): layout/mirror_devices.tcl
+	test -n "$(PDK_ROOT)"
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mirror_devices.tcl \
+	  > $(dir $@)mirror_devices.log 2>&1 || { cat $(dir $@)mirror_devices.log; exit 1; }
+	test -s $@
+
+$(LAYOUT_GDS): $(MIRROR_DEVICES_GDS)
+
+DAC_DEVICES_GDS := build/layout/devices/dac_devices.gds
+
+$(DAC_DEVICES_GDS): layout/dac_devices.tcl
+	test -n "$(PDK_ROOT)"
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_devices.tcl \
+	  > $(dir $@)dac_devices.log 2>&1 || { cat $(dir $@)dac_devices.log; exit 1; }
+	test -s $@
+
+$(LAYOUT_GDS): $(DAC_DEVICES_GDS) cells/kr_trim_dac.spice
+
+AMP_DEVICES_GDS := build/layout/devices/amp_devices.gds
+
+$(AMP_DEVICES_GDS): layout/amp_devices.tcl
+	test -n "$(PDK_ROOT)"
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/amp_devices.tcl \
+	  > $(dir $@)amp_devices.log 2>&1 || { cat $(dir $@)amp_devices.log; exit 1; }
+	test -s $@
+
+$(LAYOUT_GDS): $(AMP_DEVICES_GDS)
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py

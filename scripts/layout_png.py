@@ -7,7 +7,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
 LAYER_PROPERTIES = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-CELLS = ["kr_pnp_array", "kr_res_array"]
+CELLS = ["kr_pnp_array", "kr_res_array", "kr_core_mirror", "kr_trim_dac", "kr_amp"]
 HIDDEN = {(235, 4), (236, 0), (81, 4), (82, 44), (66, 13)}  # boundaries and marker layers
 
 
