@@ -1,7 +1,6 @@
-set output build/layout/devices/amp_devices.gds
+source layout/gencell.tcl
 
-# DEVICES
-# Drawn by the kit's own generator, so that Magic's extraction recognises them with their junction areas
+# DEVICES OF KR_AMP
 set devices {
     amp_punit    sky130_fd_pr__pfet_01v8_lvt     {w 10 l 8 nf 1 m 1 guard 0}
     amp_nload    sky130_fd_pr__nfet_01v8_lvt     {w 8 l 8 nf 1 m 1 guard 0}
@@ -18,28 +17,6 @@ set devices {
     amp_pinv     sky130_fd_pr__pfet_01v8         {w 0.84 l 0.15 nf 1 m 1 guard 0}
     amp_rz       sky130_fd_pr__res_high_po_0p35  {w 0.35 l 15 nx 4 guard 0}
     amp_cap      sky130_fd_pr__cap_mim_m3_1      {w 24 l 24}
-}  ;# name, device, parameters
+}  ;# name, generator, parameters
 
-if {[catch {
-    load amp_devices
-    set x 0
-    foreach {name device parameters} $devices {
-        # The generator names its cells with a random suffix, so each new one is found and renamed.
-        set before [cellname list allcells]
-        box $x 0 $x 0
-        magic::gencell sky130::$device ${name}_inst {*}$parameters
-        set generated {}
-        foreach cell [cellname list allcells] {
-            if {[lsearch -exact $before $cell] < 0 && [string match ${device}_* $cell]} { lappend generated $cell }
-        }
-        if {[llength $generated] != 1} { error "no single new cell for $name: $generated" }
-        cellname rename [lindex $generated 0] $name
-        load amp_devices
-        incr x 4000
-    }
-    gds write $output
-} problem]} {
-    puts stderr "amp_devices.tcl: $problem"
-    exit 1
-}
-quit -noprompt
+run_devices amp_devices amp_devices $devices

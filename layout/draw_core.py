@@ -11,7 +11,7 @@ import gen_res_array  # noqa: E402
 
 KIT_GDS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
-RES_UNIT_GDS = ROOT / "build/layout/devices/kr_res_unit.gds"
+RES_UNIT_GDS = ROOT / "build/layout/devices/res_unit.gds"
 RES_UNIT_CELL = "kr_res_unit"
 
 # LAYERS
@@ -205,10 +205,7 @@ def res_floorplan():
 def draw_res_array():
     layout = new_layout()
     top = layout.create_cell("kr_res_array")
-    layout.read(str(RES_UNIT_GDS))
-    if not layout.has_cell(RES_UNIT_CELL):
-        raise SystemExit(f"{RES_UNIT_GDS} holds no cell {RES_UNIT_CELL}")
-    unit = layout.cell(RES_UNIT_CELL)
+    unit = copy_cell(layout, RES_UNIT_GDS, RES_UNIT_CELL)
 
     # Unit geometry, read from the generated cell
     poly = shapes_of(unit, "poly")[0].bbox()
@@ -365,7 +362,7 @@ def draw_res_array():
 
 
 # CORE MIRROR
-MIRROR_DEVICES_GDS = ROOT / "build/layout/devices/kr_mirror_devices.gds"
+MIRROR_DEVICES_GDS = ROOT / "build/layout/devices/mirror_devices.gds"
 MIRROR_PITCH = 9500  # unit to unit along a row
 MIRROR_ROW_PITCH = 12000
 MIRROR_ROWS = ["DABBAD", "DBAABD"]  # bottom row first, D a dummy on vdd
