@@ -70,7 +70,7 @@ startup-release:
 
 amp-char:
 	signoff sim signoff/klarefcal.toml amp_open dac_sweep amp_cmp --corner tt,ss_cold,ff_hot -j 6
-	signoff sim signoff/klarefcal.toml amp_open --corner tt,ss_cold,ff_hot --at vcm=0.27 -j 3
+	signoff sim signoff/klarefcal.toml amp_open --corner tt,ss_cold,ff_hot --at vcm=0.33 -j 3
 	signoff sim signoff/klarefcal.toml amp_offset --corner tt,ss_cold,ff_hot --samples 20 -j 6
 	signoff sim signoff/klarefcal.toml amp_cmp --corner tt,ff_hot --samples 20 -j 6
 
@@ -80,7 +80,7 @@ REC_CONFIG ?= signoff/klarefcal.toml
 REC_NAME := $(basename $(notdir $(REC_CONFIG)))
 REC_PLANTS := -8.5,-5.6,-2.8,0,2.8,5.6,8.5
 
-.PHONY: refcal-res-mismatch tc-planted-offset
+.PHONY: refcal-res-mismatch tc-planted-offset refcal-sigma-60
 
 refcal-res-mismatch: logic
 	signoff sim $(REC_CONFIG) refcal --corner tt --samples 20 -j 2
@@ -88,8 +88,29 @@ refcal-res-mismatch: logic
 	python3 benches/rec_share.py build/signoff/$(REC_NAME).sim.refcal/spec/refcal \
 	  build/signoff/$(REC_NAME).sim.rec_refcal_res/spec/rec_refcal_res
 
+refcal-sigma-60: logic layout
+	signoff sim $(REC_CONFIG) refcal --corner tt --samples 60 -j 6
+
 tc-planted-offset: logic
 	signoff sim $(REC_CONFIG) rec_tc_offset --corner tt,ss_cold,ff_hot --at plant_mv=$(REC_PLANTS) -j 2
+
+# CROSSINGS
+# Each block's shortest bench, and the whole circuit's, at the crossings of the ranges (scripts/corner_grid.py).
+# Outside CI; the results go into the notes on recorded runs.
+GRID := build/crossings
+.PHONY: crossings-sweep
+
+crossings-sweep: logic layout
+	for config in klarefcal_crossings kr_amp kr_core_mirror kr_trim_dac kr_pnp_array kr_res_array; do \
+	  python3 scripts/corner_grid.py signoff/$$config.toml $(GRID)/$$config.toml > /dev/null || exit 1; \
+	done
+	signoff sim $(GRID)/klarefcal_crossings.toml loop refcal line startup -j 6
+	signoff sim $(GRID)/klarefcal_crossings.toml startup_ramp --at ramp_us=1,1000 -j 6
+	signoff sim $(GRID)/kr_amp.toml gain -j 6
+	signoff sim $(GRID)/kr_core_mirror.toml mirror -j 6
+	signoff sim $(GRID)/kr_trim_dac.toml dac -j 6
+	signoff sim $(GRID)/kr_pnp_array.toml pnp -j 6
+	signoff sim $(GRID)/kr_res_array.toml res -j 6
 
 # DATASHEET
 .PHONY: datasheet-plots
@@ -98,63 +119,27 @@ datasheet-plots:
 	python3 scripts/datasheet_plots.py
 
 # LAYOUT
-# Magic's generator draws the devices, and layout/draw_core.py places and wires every block.
+# Magic's generator draws the devices (layout/*.tcl), and layout/draw_core.py places and wires every block.
 PYTHON_EXE ?= python3
 LAYOUT_CELLS := kr_pnp_array kr_res_array kr_core_mirror kr_trim_dac kr_amp
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
-RES_UNIT_GDS := build/layout/devices/kr_res_unit.gds
+DEVICE_GDS := $(patsubst %,build/layout/devices/%.gds,res_unit mirror_devices dac_devices amp_devices)
 
 .PHONY: layout layout-png
 
 layout: $(LAYOUT_GDS)
 
-$(RES_UNIT_GDS): layout/res_unit.tcl
+build/layout/devices/%.gds: layout/%.tcl layout/gencell.tcl
 	test -n "$(PDK_ROOT)"
 	mkdir -p $(dir $@)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/res_unit.tcl \
-	  > $(dir $@)res_unit.log 2>&1 || { cat $(dir $@)res_unit.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
+	  > $(@:.gds=.log) 2>&1 || { cat $(@:.gds=.log); exit 1; }
 	test -s $@
 
-$(LAYOUT_GDS) &: layout/draw_core.py scripts/gen_res_array.py $(RES_UNIT_GDS)
+$(LAYOUT_GDS) &: layout/draw_core.py scripts/gen_res_array.py cells/kr_trim_dac.spice $(DEVICE_GDS)
 	test -n "$(PDK_ROOT)"
 	$(PYTHON_EXE) layout/draw_core.py
-
-MIRROR_DEVICES_GDS := build/layout/devices/kr_mirror_devices.gds
-
-$(MIRROR_DEVICES_GDS): layout/mirror_devices.tcl
-	test -n "$(PDK_ROOT)"
-	mkdir -p $(dir $@)
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mirror_devices.tcl \
-	  > $(dir $@)mirror_devices.log 2>&1 || { cat $(dir $@)mirror_devices.log; exit 1; }
-	test -s $@
-
-$(LAYOUT_GDS): $(MIRROR_DEVICES_GDS)
-
-DAC_DEVICES_GDS := build/layout/devices/dac_devices.gds
-
-$(DAC_DEVICES_GDS): layout/dac_devices.tcl
-	test -n "$(PDK_ROOT)"
-	mkdir -p $(dir $@)
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_devices.tcl \
-	  > $(dir $@)dac_devices.log 2>&1 || { cat $(dir $@)dac_devices.log; exit 1; }
-	test -s $@
-
-$(LAYOUT_GDS): $(DAC_DEVICES_GDS) cells/kr_trim_dac.spice
-
-AMP_DEVICES_GDS := build/layout/devices/amp_devices.gds
-
-$(AMP_DEVICES_GDS): layout/amp_devices.tcl
-	test -n "$(PDK_ROOT)"
-	mkdir -p $(dir $@)
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/amp_devices.tcl \
-	  > $(dir $@)amp_devices.log 2>&1 || { cat $(dir $@)amp_devices.log; exit 1; }
-	test -s $@
-
-$(LAYOUT_GDS): $(AMP_DEVICES_GDS)
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py
