@@ -30,7 +30,7 @@ Rt0 s0 t0 1k
 * places the threshold, Vd ramps 1 mV over 80 us each way in the first run, and Vt steps the trials
 * of the second run every 4 us.
 .param thr=0 ramp=1
-Vcm cm 0 0.36
+Vcm cm 0 0.43
 Vthr cm cmt {-thr}
 Vd cmt cmd pwl(0 0 5u 0 7u {-0.5m*ramp} 87u {0.5m*ramp} 167u {-0.5m*ramp})
 Vt cmd cmx pwl(0 0 5u 0 5.01u {-4m*(1-ramp)} 9u {-4m*(1-ramp)} 9.01u {0.1m*(1-ramp)} 13u {0.1m*(1-ramp)}

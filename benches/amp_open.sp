@@ -1,6 +1,6 @@
 * kr_amp open-loop gain and phase margin in a loop of feedback factor 0.5
 .include $ROOT/benches/amp_load.spice
-.param icore=10u vcm=0.36
+.param icore=10u vcm=0.43
 Vdd vdd 0 dc {vdd} ac 0
 
 * BIAS FIXTURE

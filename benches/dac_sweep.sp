@@ -11,7 +11,7 @@ XFIX fix vdd kr_bench_core_diode
 * INPUTS
 * 30 kOhm is about the Thevenin resistance of a divider tap. Efb stands for the core and holds out on
 * the fixture's pg.
-Vcm cm 0 0.36
+Vcm cm 0 0.43
 Rp cm inp 30k
 Efb fb cm pgl fix 0.5
 Rn fb inn 30k

@@ -37,11 +37,11 @@ def main():
         gds = arguments.gds / f"{cell}.gds"
         if not gds.is_file():
             sys.exit(f"{gds} is missing; run make layout")
-        png = arguments.out / f"{cell}.png"
+        png = (arguments.out / f"{cell}.png").resolve()
         render(gds, png, arguments.size)
         if not png.is_file():
             sys.exit(f"{png} was not written")
-        print(f"{png.relative_to(ROOT)}: {png.stat().st_size // 1024} kB")
+        print(f"{png}: {png.stat().st_size // 1024} kB")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from benches.rec_tc_offset import spice_lines
+
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "klarefcal.spice"
 LOOP = ROOT / "benches" / "loop.sp"
@@ -15,16 +17,7 @@ BREAK = {"kr_amp": "y", "kr_cal_switch": "x", "kr_wire_load": "x"}
 
 def instances(text, cell=None):
     """{name: (nodes, subcircuit)} of the subcircuit instances inside cell, or outside every subcircuit."""
-    lines = []
-    for raw in text.lower().splitlines():
-        line = re.sub(r"\s[$;].*", "", raw).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-
+    lines = spice_lines(text)
     found, inside, control, repeated = {}, None, False, []
     for line in lines:
         words = [word for word in line.split() if "=" not in word]
