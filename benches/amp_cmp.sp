@@ -48,10 +48,10 @@ XDAC vdd 0 dacp dacn fix cal t5 t4 t3 t2 t1 t0 kr_trim_dac
 
 * HOLD SWITCH, C_HOLD AND SIGN READER
 * C_hold and the gates on pg, and the replica gate that is the only load on out while cal is high
-XSN out calb pgl 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN out calb pgl 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSP out cal pgl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLOAD pgl vdd kr_bench_pg_load
-XRR rd out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XRR rd out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XRN rd rd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control

@@ -39,7 +39,7 @@ XAMP vdd 0 inp inn out fix dacp dacn cal kr_amp
 XDAC vdd 0 dacp dacn fix cal t5 t4 t3 t2 t1 t0 kr_trim_dac
 
 * NORMAL-MODE LOAD
-XSN out vdd pgl 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN out vdd pgl 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSP out 0 pgl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLOAD pgl vdd kr_bench_pg_load
 

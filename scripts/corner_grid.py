@@ -33,15 +33,18 @@ def corner_block(process, temp, vdd, res):
 
 
 def grid_config(text):
-    """The configuration with its corners replaced by the grid, and its rows and faults dropped."""
+    """The configuration with its corners replaced by the grid, its faults dropped, and its rows kept for their
+    reasons but judged at every corner of the grid."""
     if re.search(r"^include\s*=", text, re.M):
         raise ValueError("a configuration that includes another one keeps that one's corners")
     blocks = re.split(r"\n(?=\[)", text)
     head, kept = blocks[0], []
     for block in blocks[1:]:
         table = block.split("\n", 1)[0].strip()
-        if table in ("[[corner]]", "[[spec]]", "[[fault]]"):
+        if table in ("[[corner]]", "[[fault]]"):
             continue
+        if table == "[[spec]]":
+            block = re.sub(r"^corners\s*=.*\n?", "", block, flags=re.M)
         kept.append(block.rstrip("\n"))
     if not any(block.startswith("[[bench]]") for block in kept):
         raise ValueError("the configuration has no bench")

@@ -22,6 +22,8 @@ deck = "benches/amp_gain.sp"
 name = "gain"
 figure = "gain.gain_db"
 min = 80
+corners = ["tt"]
+reason = "the deck has no supply"
 
 [[fault]]
 patch = "tests/faults/x.patch"
@@ -29,10 +31,12 @@ fails = "lvs"
 """
 
 
-def test_grid_replaces_corners_and_drops_rows_and_faults():
+def test_grid_replaces_corners_keeps_rows_and_drops_faults():
     text = corner_grid.grid_config(CONFIG)
     assert text.count("[[corner]]") == len(corner_grid.GRID) == 15
-    assert "[[spec]]" not in text and "[[fault]]" not in text
+    assert "[[fault]]" not in text
+    assert '[[spec]]\nname = "gain"' in text and 'reason = "the deck has no supply"' in text
+    assert "corners =" not in text
     assert '[[bench]]\nname = "gain"' in text and 'cells = ["kr_amp"]' in text
     assert 'name = "sf_cold_low"\nprocess = "sf"\nvdd = 1.62\ntemp = -25' in text
     assert 'name = "ff_hot_low_highres"\nprocess = "ff"\nvdd = 1.62\ntemp = 125\nres = "high"\ncap = "high"' in text
