@@ -861,16 +861,21 @@ def draw_trim_dac():
     # PMOS from iref: source and ring on vdd, drain into the diode
     xr = DAC_REF_X
     place(top, devices["dac_ref"], xr, y)
-    box(top, "met1", db.Box(xr - 4560, y - 160, xr - 4125, y + 1945))
-    box(top, "met1", db.Box(xr - 3160, y + 1715, xr - 2840, y + 2035))
-    via(xr - 3000, y + 1875)
-    lane(xr - 3000, y + 1875, rail_y["vdd"])
+    ref_metal = [shape.bbox() for shape in shapes_of(devices["dac_ref"], "met1")]
+    ring_strip = max(ref_metal, key=lambda shape: shape.top)  # the ring's met1, above the gate
+    gate_bar = min(ref_metal, key=lambda shape: shape.bottom)
+    ring_y = y + ring_strip.bottom + 160
+    box(top, "met1", db.Box(xr - 4560, y - 160, xr - 4125, y + ring_strip.top))
+    box(top, "met1", db.Box(xr - 3160, ring_y - 160, xr - 2840, ring_y + 160))
+    via(xr - 3000, ring_y)
+    lane(xr - 3000, ring_y, rail_y["vdd"])
     rail_x["vdd"].append(xr - 3000)
     via_stack(top, db.Box(xr + 4055, y - 160, xr + 4375, y + 160), "met1", "met2")
     lane(xr + 4215, y, rail_y["nbias"])
     rail_x["nbias"].append(xr + 4215)
-    via(xr, y - 1320)
-    lane(xr, y - 1320, ring_box.bottom + 160)
+    gate_y = y + gate_bar.center().y
+    via(xr, gate_y)
+    lane(xr, gate_y, ring_box.bottom + 160)
     label(top, "met2", db.Point(xr, ring_box.bottom + 300), "iref")
 
     # RAILS
@@ -902,7 +907,7 @@ AMP_TRACK_PITCH = 800
 AMP_LANE_SPACE = 600  # lane to lane of another net
 AMP_SPINE_PITCH = 1200
 AMP_CAP_PITCH = 26000
-AMP_SPINES = ["ccrz", "dacp", "hold", "dacn", "vss", "vcasc", "out", "restore", "cal", "calb", "ccsw", "tail",
+AMP_SPINES = ["ccrz", "ccsw", "dacp", "vss", "hold", "restore", "vcasc", "dacn", "tail", "out", "cal", "calb",
               "ibias", "inp", "inn", "vdd"]  # left to right, the capacitor nets nearest the column
 AMP_PORTS = ["vdd", "inp", "inn", "out", "ibias", "dacp", "dacn", "cal"]  # vss is labelled on the ring
 AMP_PAIR = {"A": ("dacp", "inp"), "B": ("dacn", "inn")}  # XM1 and XM2: drain, gate
@@ -1046,13 +1051,13 @@ def draw_amp():
         return placed, end
 
     # SECOND STAGE, BIAS AND SWITCHES
-    # XM6, XMC, XMB2, XMR, XSHN, XSR, XSCN, the inverter's NMOS and XRZ in one row under their channel
-    stage = [("amp_driver", 3000, ["vss", "casc", "vss", "casc", "vss"], "dacp"),
-             ("amp_cascode", 10000, ["casc", "out", "casc", "out", "casc"], "vcasc"),
-             ("amp_nbias", 19500, ["vcasc", "vss"], "vcasc"),
-             ("amp_nsink", 28000, ["restore", "vss"], "hold"),
-             ("amp_nmin", 33000, ["hold", "restore"], "calb"),
-             ("amp_nmin", 36000, ["restore", "dacp"], "cal"),
+    # XMR, XSHN, XSR, XM6, XMC, XMB2, XSCN, the inverter's NMOS and XRZ in one row under their channel
+    stage = [("amp_nsink", 3000, ["restore", "vss"], "hold"),
+             ("amp_nmin", 7500, ["hold", "restore"], "calb"),
+             ("amp_nmin", 10500, ["restore", "dacp"], "cal"),
+             ("amp_driver", 16000, ["vss", "casc", "vss", "casc", "vss"], "dacp"),
+             ("amp_cascode", 23000, ["casc", "out", "casc", "out", "casc"], "vcasc"),
+             ("amp_nbias", 32000, ["vcasc", "vss"], "vcasc"),
              ("amp_nswitch", 39000, ["ccsw", "out"], "calb"),
              ("amp_nmin", 42000, ["calb", "vss"], "cal")]
     resistor_x = 46000
@@ -1062,7 +1067,10 @@ def draw_amp():
     heads = sorted((shape.bbox() for shape in shapes_of(resistor, "met1")), key=lambda head: head.center().x)
     top_heads = [head for head in heads if head.center().y > 0]
     bottom_heads = [head for head in heads if head.center().y < 0]
-    stage_nets = ["vss", "casc", "dacp", "out", "vcasc", "restore", "hold", "calb", "cal", "ccsw", "ccrz"]
+    # The devices on hold and restore sit at the left end and take the lowest tracks, so that no lane of cal,
+    # calb or out crosses them. A fraction of a femtofarad from those nets kicks the held gate of XMR when cal
+    # switches and moves the comparator's threshold, and from out it adds hysteresis.
+    stage_nets = ["hold", "restore", "vss", "dacp", "ccrz", "ccsw", "vcasc", "casc", "out", "cal", "calb"]
 
     # XRZ: four straight 15 um segments in series by met1 at the heads, ccsw and ccrz at the top
     resistor_y = row_height - resistor.bbox().top
@@ -1140,7 +1148,7 @@ def draw_amp():
                     ("amp_pbias", 38600, ["vdd", "vcasc"], "ibias"),
                     ("amp_psource", 48100, ["vdd", "restore"], "ibias")]
     placed, supply_top = band(pair_top + 2500, supply_lower, supply_upper,
-                              ["vdd", "ibias", "tail", "out", "vcasc", "restore", "ccsw", "cal", "hold", "calb"], "vdd")
+                              ["cal", "calb", "out", "tail", "vdd", "ccsw", "ibias", "hold", "restore", "vcasc"], "vdd")
     at = {(name, x): y for name, x, y in placed}
     for left_x, right_x in ((9500, 19000), (28500, 38000), (600, 10100), (19600, 29100)):
         amp_bridge(top, cells["amp_punit"], left_x, right_x, at[("amp_punit", left_x)])
@@ -1183,7 +1191,8 @@ def draw_amp():
     # SPINES AND PORTS
     port_y = ring_box.top + 1000
     for net, x in spine_x.items():
-        ys = spine_y[net] + ([port_y] if net in AMP_PORTS else [])
+        # calb runs up beside cal, so that the hold track crosses both and the kicks of their edges cancel.
+        ys = spine_y[net] + ([port_y] if net in AMP_PORTS or net == "calb" else [])
         if len(ys) < 2:
             raise SystemExit(f"the spine of {net} joins nothing")
         box(top, "met4", db.Box(x - 300, min(ys) - 300, x + 300, max(ys) + 500))
