@@ -29,20 +29,23 @@ cal and the trim bits are full-swing logic levels. Each block makes its own inve
 Normal operation
 ----------------
 
-The tail is one unit of the core mirror (pfet_01v8_lvt, w=10, l=4, 2.5 uA). The pair is
+The tail is one unit of the core mirror (pfet_01v8_lvt, w=10, l=8, 2.5 uA). The pair is
 pfet_01v8_lvt w=40 l=8 with its bulk on the shared source. The load is nfet_01v8_lvt w=32 l=8,
-chosen for its low gate drop. At ff_hot with 0.27 V of common mode the pair's drains sit at
-0.35 V and its sources at 0.58 V, which leaves the pair in saturation.
+chosen for its low gate drop. The inputs sit at the divider taps, 0.6 VBE, which is 0.33 V at 125 C and
+about 0.49 V at -25 C. The tightest case is fs at 125 C, where the PMOS threshold is near 0.1 V: the
+pair's sources sit at 0.59 V and its drains at 0.40 V, which keeps the pair in saturation. With the
+taps at VBE/2 it was not, and the gain fell to 60 dB there.
 
 The second stage is nfet_01v8_lvt w=48 l=1 under a cascode, loaded by four series pairs of core units
 (4.7 uA). The cascode makes the NMOS side much stiffer than the PMOS side, so the output follows vdd
-and pg can track the supply with almost no input error. The output sits at pg, between 0.45 V (ff_hot)
-and 0.82 V (ss_cold) below vdd.
+and pg can track the supply with almost no input error. The output sits at pg, between 0.58 V (ff_hot)
+and 0.91 V (ss_cold) below vdd.
 
-Compensation is Cc = 3.2 pF (cap_mim_m3_1) in series with Rz, about 65 kOhm of res_high_po. A PMOS
-switch on the output side opens the branch while cal is high, so the open branch hangs on dacp alone.
-In a loop of feedback factor 0.5 with the normal-mode load (hold switch, 3.2 pF of C_hold and the gates
-of 26 core units) the loop crosses unity near 0.36 to 0.40 MHz.
+Compensation is Cc = 4.6 pF (four cap_mim_m3_1 units of 24 x 24 um) in series with Rz, about 65 kOhm
+of res_high_po. A transmission gate on the output side opens the branch while cal is high, so the open
+branch hangs on dacp alone. A lone PMOS there is off wherever pg sits below its threshold (sf, -25 C,
+1.62 V), which leaves the loop uncompensated. The normal-mode load is the hold switch, 1.8 pF of C_hold
+and the gates of 26 core units, about 10 pF in all, and the loop's feedback factor is 0.6.
 
 The amplifier draws 8.1 uA and the DAC 0.6 to 0.75 uA.
 
@@ -97,14 +100,14 @@ Testbenches
 -----------
 
 Every bench biases the blocks from a diode of four core units carrying 10 uA, feeds the inputs through
-30 kOhm, and loads the output with the hold switch, C_hold as drawn (40 x 40 um) and the gates of the
-26 core units on pg (benches/amp_load.spice).
+30 kOhm at 0.43 V, and loads the output with the hold switch, C_hold as drawn (30 x 30 um) and the gates
+of the 26 core units on pg (benches/amp_load.spice).
 
 ============  ==================================================================================
 Bench         Runs and prints
 ============  ==================================================================================
 amp_open      Loop of feedback factor 0.5 through an ideal gain in place of the core, inputs at
-              0.36 V. gain_db, pm_deg, gain_margin_db, supply_err_db (input error per volt of
+              0.43 V. gain_db, pm_deg, gain_margin_db, supply_err_db (input error per volt of
               supply with pg following vdd), amp_idd_ua (amplifier and DAC)
 dac_sweep     All 64 codes in the closed loop. dac_step_mv, dac_range_lo_mv, dac_range_hi_mv
               (raw offsets that a code can cancel), dac_carry_dnl_lsb, dac_max_dnl_lsb, the step at
@@ -122,38 +125,43 @@ amp_cmp       Normal-mode lock, then cal. A slow ramp finds the comparator thres
 Results
 -------
 
-All figures are from the schematic, made by ``make amp-char``: every bench at the three corners,
-amp_open again with its inputs at 0.27 V, and 20 fixed-seed mismatch samples of amp_offset at each
-corner and of amp_cmp at tt and ff_hot.
+All figures are made by ``make amp-char`` with kr_amp and kr_trim_dac from their extracted layouts: every
+bench at the three corners, amp_open again with its inputs at 0.33 V, and 20 fixed-seed mismatch samples
+of amp_offset at each corner and of amp_cmp at tt and ff_hot.
 
 =========================  ==========  ==========  ==========
 Figure                     tt          ss_cold     ff_hot
 =========================  ==========  ==========  ==========
-DC gain (dB)               98.8        99.3        88.6
-DC gain at 0.27 V input    98.3        99.2        83.2
-Phase margin (deg)         78.5        74.0        72.8
-Gain margin (dB)           22.2        26.7        21.5
-Supply error (dB)          -95.5       -93.2       -94.0
-Step (mV)                  0.319       0.273       0.360
-Range (mV)                 -10.2, 9.9  -8.7, 8.5   -11.5, 11.2
-Step at -25, 27, 125 C     0.332,      0.273,      0.404,
-(mV)                       0.319,      0.265,      0.384,
-                           0.304       0.257       0.360
-Step drift over T (%)      +-4.4       +-3.1       +-5.7
-Step for +-10 % core (%)   +-1.2       +-0.7       +-1.6
-Raw offset sigma (mV)      1.27        1.23        1.30
-Carry DNL sigma (LSB)      0.15        0.17        0.11
-Comparator shift (mV)      0.002       -0.010      0.026
+DC gain (dB)               105.1       104.9       98.8
+DC gain at 0.33 V input    104.8       104.9       96.3
+Phase margin (deg)         82.5        93.2        76.5
+Gain margin (dB)           22.2        19.5        22.4
+Supply error (dB)          -101.7      -97.0       -101.8
+Step (mV)                  0.319       0.265       0.366
+Range (mV)                 -10.2, 9.9  -8.5, 8.2   -11.7, 11.3
+Step at -25, 27, 125 C     0.326,      0.265,      0.401,
+(mV)                       0.319,      0.263,      0.386,
+                           0.308       0.259       0.366
+Step drift over T (%)      +-2.8       +-1.1       +-4.6
+Step for +-10 % core (%)   +-1.4       +-1.0       +-1.8
+Raw offset sigma (mV)      0.78        0.78        0.79
+Carry DNL sigma (LSB)      0.14        0.16        0.11
+Comparator shift (mV)      -0.094      -0.122      -0.026
+Amplifier and DAC (uA)     8.8         8.7         9.0
 =========================  ==========  ==========  ==========
 
-Over 20 samples the comparator shift stays within -0.019 to 0.014 mV at tt and 0.003 to 0.039 mV at
-ff_hot. Every trial is decided correctly, with at least 0.17 V of swing at the output at tt and 0.11 V
-at ff_hot.
+Over 20 samples the comparator shift stays within -0.122 to -0.060 mV at tt and -0.047 to 0.033 mV at
+ff_hot. At ff_hot every trial is decided correctly. At tt the last and smallest trial, 0.03 mV above the
+threshold, is read wrongly in every sample, which is consistent with the shift. The shift comes from the
+0.2 to 0.4 fF that the drawn wiring still couples from cal and out into the restoring sink (see the
+design notes). On the schematic it is +0.01 to +0.04 mV.
 
 Open points
 -----------
 
 * Half an LSB at ff_hot is 0.18 mV, above the 0.15 mV in the residual-offset budget.
+* The comparator shift of the drawn amplifier reaches -0.12 mV, more than the 0.1 mV that the
+  residual-offset budget gives the comparator. The residual-offset row is judged on the whole circuit.
 * The step's flatness over temperature rests on the models' geometry dependence of the threshold.
 * The comparator shift at ff_hot includes the hold node's leakage, which grows with the length of a
   calibration.

@@ -28,6 +28,30 @@ Where the slopes are taken
    TCs from 137 down to 64 ppm/C, about 7 ppm/C for each 1 % of m. The coefficient bench prints them all and
    the design takes the one nearest the forced-core optimum (slopes at 27 C).
 
+Current spread from the lvt mirrors
+   The first cut gave 1.34 % output-current sigma over mean on the 20 samples, against the 1.2 % that
+   the output-sigma budget allows. A threshold shift of 1 mV on a whole group, in the closed loop at tt,
+   moves iout0 by 1.07 % for M2, 0.69 % for the output unit M0 and 0.37 % for M1. pfet_01v8_lvt
+   has the kit's largest matching constant (10.89 mV um, against 5.86 for pfet_01v8), so each
+   four-unit group of w=10 l=4 spreads by 0.86 mV and the mirrors alone give 1.15 %. The standard
+   threshold device needs 1.2 to 1.3 V of gate drive, which leaves pg no room at 1.62 V. Every copy of
+   the core current now uses a w=10 l=8 unit, which lowers gm/I from 8.7 to 6.8 per volt and doubles the
+   area, so the mirrors' share falls to about 0.55 times. The 20 samples of CI's row gave 0.78 % on the
+   schematic and 0.71 % with the core drawn, and 60 samples gave 0.81 % (``make refcal-sigma-60``).
+
+Mirror unit in triode
+   A first try kept the area at w=5 l=8. Its gm/I was lower still, but at 2.5 uA a unit its saturation
+   voltage (0.34 V at tt) exceeded the 0.32 V that the cascode bias leaves across it, so the units sat in
+   triode and line regulation rose from 0.03 to 0.05 %/V to 0.07 to 0.21 %/V. The w=10 l=8 unit has the
+   same output conductance at 0.35 V as the old w=10 l=4 unit.
+
+Cascode bias moved between schematic and layout
+   The drawn core mirror read pcas 80 mV lower than its schematic at tt. The schematic's XMB2 was one
+   w=2 device against XMB4's w=1, while the layout draws XMB2 as two w=1 units, and narrow-width effects
+   make those two carry different currents. The schematic now repeats the units, the cascode fingers
+   and RB's twelve segments as they are drawn, and the mirror bench gives the same pcas on both netlists
+   to the printed digit.
+
 Start-up
 --------
 
@@ -49,6 +73,14 @@ Start-up hysteresis lost at ff_hot
    help. Two inverters now square msg up for the switch, and the return falls about 22 % below the release
    at every corner: release 6.59, 6.58 and 6.05 uA, return 5.13, 5.15 and 4.74 uA at tt, ss_cold and
    ff_hot (schematic, ``make startup-release``). Against each corner's output current the release is 66, 75 and 53 %.
+
+Start-up held on a 1 us ramp at code 000000
+   With a 1 us supply ramp at ss_cold and code 000000 the core stayed at 4.66 uA with the taps 14.3 mV
+   apart until the end of the run, below the start-up's return point (5.15 uA at ss_cold), with MS's gate
+   wandering. Code 000000 pulls the regulated current down by the whole trim range, and with the taps at
+   VBE/2 an input offset appears twice over on V(a) - V(b). Raising the taps to 0.6 VBE alone let the
+   same case regulate at 7.33 uA within 56 us, and with the w=10 l=8 mirror unit it settles within 7 us.
+   Ramps of 1 us and 1 ms at every corner and all three codes are now a row (startup_ramp).
 
 Amplifier and calibration
 -------------------------
@@ -85,6 +117,27 @@ Code steps kick pg during the hold
    refcal as pg_droop_mv (0.3 mV at tt, 1.3 mV at ff_hot, up to 2.8 mV over the 20 samples at tt). The
    fine second search runs at the re-locked pg and absorbs most of it, but it exceeds the 1 mV of the plan's
    droop budget and stays open in signoff/pending.
+
+Loop oscillation at sf, -25 C, 1.62 V
+   The loop bench printed a phase margin of -64.7 degrees there, with 90.6 dB of loop gain, and the whole
+   circuit oscillated. The compensation switch was a lone PMOS on the output side, whose only gate drive
+   is V(out) = V(pg). At that corner pg sits at 0.75 V, under the PMOS threshold of 0.85 V, so the switch
+   was 400 kOhm and Cc was effectively open. At 1.98 V the same switch was 5.6 kOhm. It is now a
+   transmission gate, whose NMOS conducts while pg is low.
+
+Input pair out of saturation at fs, 125 C
+   At fs and 125 C the lvt PMOS threshold falls to about 0.1 V, so the pair's sources sat only 0.26 V
+   above a 0.275 V common mode, and the pair had 0.14 V across it against a saturation voltage of 0.15 V.
+   Its output conductance (0.7 uS) left the first stage a gain of 16, and the amplifier 60 dB. The divider
+   taps now sit at 0.6 VBE (R1a and R1b of 32 and 48 units), 55 mV higher at 125 C. With the new mirror
+   unit the amplifier keeps at least 80.1 dB over every process, both temperature ends, both supply ends
+   and the three resistor corners (loop bench, 60 cases, schematic).
+
+Phase margin lost to the larger mirror units
+   Doubling the unit area doubled the gate capacitance on pg, and with the hold switch at 13 kOhm at low
+   supply and cold the pole at pg came down near 1 MHz. The margin fell to 45 degrees at tt, -25 C,
+   1.62 V with low resistors. The hold switch's NMOS is now w=6, Cc is 4.6 pF in four 24 um units and
+   C_hold is 30 x 30 um, because the gates now hold pg as well. The worst of the 60 cases is 67.7 degrees.
 
 Benches
 -------
@@ -124,6 +177,17 @@ d_cosim runs one analysis
    so a held-code sweep after the calibration transient failed. The tc and line benches run the calibration
    and the sweep as two decks built from one fixture, and the sweep deck replaces the logic by held levels.
 
+Planted offset lost on the extracted amplifier
+   The planted-offset bench altered @m.xdut.xamp.xm1 by name, which the extracted kr_amp does not have,
+   because Magic numbers its devices and the pair is drawn as fingers. The bench now reads kr_amp from
+   the simulated netlist, takes every MOS device gated on inp with its drain or source on dacp, and alters
+   each finger. A netlist with no such device fails the bench.
+
+Paths with capitals
+   From a checkout whose path held capitals, the tc and line benches crashed. They wrote the logic
+   image's absolute path into d_cosim's sim_args, ngspice lowercased it, and Icarus could not open the
+   file. The decks now name a link to the image inside the run folder.
+
 Logic
 -----
 
@@ -139,3 +203,27 @@ Nested sweeps lose the outer variable
    ngspice's wrdata of a nested DC sweep writes no column for the outer variable. The coefficient bench
    reshapes the data by the known grid and checks the inner sweep values, so a changed grid fails instead of
    giving wrong numbers.
+
+Layout
+------
+
+Resistor length is compared
+   LVS pairs several straight segments with the schematic's single resistor, but it compares their summed
+   length. A first RB of ten 39 um segments (390 um against 450 um) failed, and RB is now twelve segments
+   of 37.5 um.
+
+Calibration-mode shift from wiring coupling
+   With kr_amp drawn, the comparator's threshold in calibration mode moved by about one LSB (-0.2 to
+   -0.4 mV) from the normal-mode offset, and three of the six trials of amp_cmp were read wrongly. On the
+   schematic the shift is +0.01 to +0.04 mV. The extracted netlist coupled the restoring sink's held gate
+   (hold) to calb by 11.1 fF and to cal by 6.9 fF, and its drain (restore) to cal and to out by 8 fF each.
+   When cal rises, the unbalanced kick moves the held gate by millivolts. The hold and restore tracks now
+   run on the far side of a vss track from cal, calb and out, and no lane of those nets crosses them,
+   which leaves 0.2 to 0.4 fF each. The shift is -0.08 to -0.11 mV at tt and -0.01 to -0.03 mV at ff_hot
+   (four samples each). The last and smallest trial (+0.03 mV) is still read wrongly at tt, from the
+   0.28 fF left between out and hold, which acts as positive feedback.
+
+Latch-up spacing in long devices
+   The trim DAC's 20 um units and the amplifier's second-stage row put n-diffusion more than 15 um from a
+   substrate tap (Magic's LU.2), and the core mirror put p-diffusion more than 15 um from an n-tap (LU.3).
+   Tap strips now run between the rows.

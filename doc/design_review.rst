@@ -3,7 +3,9 @@ Design review
 
 The plan was read against the specification before any circuit was drawn, by hand calculation from the
 kit's model cards. Each row below is a case that failed on the plan as first written, with the fix that the
-circuit now carries and the run that shows it. A second reading of the revised plan added the last two rows.
+circuit now carries and the run that shows it. A second reading of the revised plan added the two rows on
+the trim step and the first search. The first cut was then run at corners that the configuration does not
+name, and the plan for corners, layout and the model was read again, which added the rows after them.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +84,53 @@ circuit now carries and the run that shows it. A second reading of the revised p
        referred step that moves only 0.7 to 1.6 % for a 10 % change of core current. The offset bench runs the whole circuit, so each
        sample's held pg carries its own offset and the residual is read at the final, re-locked point.
      - offset at every corner, sar_rtl (offset that changes between the passes)
+   * - At sf, -25 C and 1.62 V the loop has a phase margin of -64.7 degrees and the whole circuit
+       oscillates. The compensation switch, a PMOS whose only drive is V(pg), is off there, so Cc is
+       open.
+     - high
+     - The switch is a transmission gate. The gates on pg doubled with the new mirror unit, so the hold
+       switch is wider, Cc is 4.6 pF and C_hold 30 x 30 um.
+     - loop over every process at -25 and 125 C, 1.62 and 1.98 V and three resistor corners (60 cases,
+       worst 67.7 degrees), phase_margin_crossings at sf_cold_low
+   * - A 1 us supply ramp at ss_cold with code 000000 leaves the core at 4.66 uA, below the start-up's
+       return point, with the taps 14 mV apart until the end of the run.
+     - high
+     - Taps at 0.6 VBE, so a trimmed offset moves V(a) - V(b) by 1.7 times rather than twice, and the
+       w=10 l=8 mirror unit. The case settles within 7 us.
+     - startup_ramp at every corner (ramps of 1 us and 1 ms, codes 000000, 100000 and 111111), and
+       startup_ramp_crossings
+   * - At fs, 125 C and 1.98 V the input pair has 0.14 V across it against 0.15 V of saturation voltage,
+       and the amplifier's gain falls to 60 dB.
+     - high
+     - Taps at 0.6 VBE (R1a and R1b of 32 and 48 units), 55 mV more common mode at 125 C.
+     - loop (amp_gain_db, at least 80.1 dB over the 60 cases), amp_gain_crossings and line_crossings
+       at fs_hot_high
+   * - Output-current sigma of 1.34 % on 20 samples against a budget of 1.2 %. The lvt mirrors carry
+       1.15 % of it, M2 the most.
+     - medium
+     - Every copy of the core current uses a w=10 l=8 unit, whose current spread is 0.55 times that of
+       the w=10 l=4 unit at the same output conductance.
+     - refcal with 20 samples at tt (iout_sigma), ``make refcal-sigma-60``
+   * - The planted-offset bench alters the input device by its schematic name, which the extracted
+       amplifier does not have, so its row is lost once kr_amp is drawn.
+     - high
+     - The bench finds every finger gated on inp that drains into dacp in the simulated netlist, alters
+       each, and fails when it finds none.
+     - rec_tc_offset on the extracted kr_amp (tc_planted_offset), tests of the search on schematic,
+       extracted and empty netlists
+   * - A 1 ms ramp regulates 670 to 930 us into the ramp, so a figure taken from the ramp's start cannot
+       pass and one from its end goes negative.
+     - medium
+     - The ramp row takes the time from the ramp's end to 1 % settling, clipped at zero, in a run of the
+       ramp plus 150 us. The locked startup row stays on the 10 us ramp.
+     - startup_ramp, tests of the measurement on synthetic waveforms
+   * - The loop bench repeats the top level's instances by hand, so a change to the top level does not
+       reach it.
+     - low
+     - A test compares the two, but for the break at the amplifier's output.
+     - tests/test_loop_bench.py
+   * - From a checkout whose path holds capitals, tc and line crash, because ngspice lowercases the logic
+       image's path.
+     - medium
+     - The command benches' decks name a link to the image in the run folder.
+     - tests/test_holdcode_paths.py, and tc run once from such a checkout

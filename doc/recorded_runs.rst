@@ -1,20 +1,93 @@
 Recorded runs
 =============
 
-The calibration trims the error amplifier's input offset and nothing else. Two consequences of that are
-checked here on the whole circuit: how much of the output-current spread comes from resistor mismatch that
-the search never sees, and how far a trimmed offset tilts the current once the code is held over
-temperature. Both runs are too long for CI and are started from the Makefile.
+These runs are too long for CI and are started from the Makefile. Each section names its target and
+says which netlists it simulated. "Extracted" means that kr_pnp_array, kr_res_array, kr_core_mirror,
+kr_trim_dac and kr_amp come from their drawn layouts with capacitance, while kr_startup, kr_out_mirror
+and kr_cal_switch stay schematic and the routes between blocks are the estimates of kr_wire_load.
 
-Every figure below comes from the schematic (transistors with estimated wire loads, logic in d_cosim), not
-from an extracted layout. The resistor-share run was repeated after the start-up block gained two
-inverters, which changed the output-current samples of the mismatch run (the offset samples did not
-change). The planted-offset runs have no mismatch, and the sign-off run after that change reproduced their
--8.5 and +8.5 mV rows to the printed digit. Both should be repeated after any change to the amplifier,
-the trim DAC or the core.
+Crossings of the ranges
+-----------------------
+
+``make crossings-sweep`` writes a copy of signoff/klarefcal_crossings.toml and of each drawn block's
+configuration at fifteen corners (scripts/corner_grid.py) and runs every bench of each at all of them:
+tt, slow and cold at 1.62 V, fast and hot at 1.62 V, each of those two with the three resistor and
+capacitor corners, and sf and fs at -25 and 125 C and at 1.62 and 1.98 V. The resistor corners are
+nominal where no suffix is given. The whole circuit was run once, on the extracted blocks, before the
+hold node of kr_amp was shielded (see the design notes). The calibrated codes of refcal and line carry
+the shift of about one LSB that the node then gave, which moves the output current by less than 0.5 %.
+The loop and start-up benches do not use the calibration mode.
+
+=====================  ======  ======  ============  =======  ==========  ============  ============
+Corner                 PM deg  Amp dB  iout uA       Line     Start-up    Ramp 1 us     Ramp 1 ms
+                                                     %/V      us          us            us
+=====================  ======  ======  ============  =======  ==========  ============  ============
+tt                     81.8    94.3    9.98-9.99     0.021    12.8-13.1   15.1-35.6     0-0.65
+ss, -25 C, 1.62 V      82.9    95.5    10.03-10.05   0.014    12.4-13.0   4.1-5.9       0-0.15
+  low resistors        78.4    97.4    11.76-11.77   0.024    11.7-12.3   2.2-5.0       0
+  high resistors       87.0    93.8    8.82-8.83     0.010    12.9-14.0   5.5-7.1       0-0.45
+ff, 125 C, 1.62 V      83.9    91.2    9.82-9.88     0.010    13.8-14.2   2.9-5.8       0-0.85
+  low resistors        78.6    92.6    11.48-11.58   0.022    12.9-13.8   3.6-4.9       0-0.45
+  high resistors       88.3    89.8    8.64-8.68     0.003    15.2-15.6   6.5-19.8      0-1.35
+sf, -25 C, 1.62 V      85.5    95.6    9.89-9.90     0.003    12.4-13.3   4.7-5.9       0-0.35
+sf, -25 C, 1.98 V      84.8    95.7    9.89-9.90     0.003    12.5-12.7   6.2-16.2      0-0.55
+sf, 125 C, 1.62 V      83.1    93.3    9.87-9.90     0.017    13.2-13.6   5.9-28.7      0-0.65
+sf, 125 C, 1.98 V      84.4    93.3    9.84-9.85     0.018    13.3-13.8   6.9-44.7      0-0.85
+fs, -25 C, 1.62 V      77.9    94.6    9.95-9.97     0.022    12.1-12.9   5.5-8.3       0-0.45
+fs, -25 C, 1.98 V      84.2    94.7    10.01-10.02   0.019    12.9-13.1   7.6-18.1      0-0.65
+fs, 125 C, 1.62 V      85.0    80.3    9.88-9.96     0.032    14.4-14.6   4.7-6.0       0-0.95
+fs, 125 C, 1.98 V      86.8    80.4    9.94-9.96     0.032    14.7-14.9   6.4-7.4       0.15-1.25
+=====================  ======  ======  ============  =======  ==========  ============  ============
+
+* Every case meets the specification's limits: phase margin at least 50 degrees (worst 77.9), output
+  current 7.5 to 12.5 uA into 0.3 V and 1.1 V (8.64 to 11.77), line regulation at most 0.5 %/V (worst
+  0.032), and start-up within 100 us at codes 000000, 100000 and 111111 on ramps of 10 us, 1 us and 1 ms
+  (worst 44.7 us after a 1 us ramp).
+* The amplifier's own gain is lowest at fs and 125 C, 80.3 dB against the 80 dB that line regulation
+  needs. It was 60 dB there in the first cut, before the taps moved to 0.6 VBE.
+* The start-up figures of the ramp rows are measured from the ramp's end, clipped at zero. A 1 us ramp
+  is the slowest case, up to 44.7 us at sf, 125 C and 1.98 V. Why it is slower there than on the 10 us
+  ramp was not investigated.
+* The block benches, run at the same fifteen corners on the extracted blocks: kr_amp's open-loop gain
+  (benches/amp_gain.sp) is 93.2 to 105.3 dB, lowest at fs and 125 C. The core mirror's branch ratio is
+  1 to the printed digit everywhere. The trim DAC's carry DNL is within -0.033 LSB, and its LSB current
+  spans 3.83 nA (fs, 125 C) to 6.59 nA (sf, -25 C). The PNP array's delta-VBE is 101.0 to 101.2 % of
+  VT ln 8, and the resistor array's tap ratio is 0.6 to the printed digit with R0 from 9.05 to 13.14 kOhm.
+* The five corners of signoff/klarefcal_crossings.toml are taken from this table: sf at -25 C and
+  1.62 V, where the first cut oscillated; fs at 125 C and 1.98 V, where its gain collapsed; slow and cold
+  with low resistors; and fast and hot at 1.62 V with low and with high resistors.
+
+Output-current spread over 60 samples
+-------------------------------------
+
+``make refcal-sigma-60`` runs refcal at tt with 60 fixed-seed mismatch samples, the 20 of CI's row and 40
+more, on the extracted blocks (before the hold node of kr_amp was shielded). iout0 spreads from 9.82 to
+10.14 uA, a sigma over mean of 0.81 %, against the specification's 1.7 % and the budget's 1.2 %. The
+first cut gave 1.46 % over 40 further seeds. Every sample locked by 81 us.
+
+Plan targets closed by runs
+---------------------------
+
+Two targets of the plan are not met as written, and the runs below show that neither costs a row.
+
+* The plan budgets 1 mV for the move of pg on C_hold within a calibration interval. refcal prints it as
+  pg_droop_mv: 0.33 to 0.90 mV without mismatch at the three corners, and up to 3.6 mV in single samples
+  of the mismatch runs (``signoff run signoff/klarefcal.toml``), where the first search steps the code by up to 16 and the DAC's gates on pg kick
+  it. The second, fine search runs after the core has re-locked at the first code, and the residual
+  offset, read at the final locked point, is at most 0.34 mV over the 20 samples at every corner in the
+  same run, with the core extracted. At the fifteen crossings, without mismatch, pg_droop_mv is at most
+  0.82 mV (``make crossings-sweep``).
+* The plan asks the start-up to release at 60 to 70 % of the corner's current. startup_release measures
+  6.7 uA at tt (67 %), 6.6 uA at ss_cold (75 %) and 6.2 uA at ff_hot (54 %), with the return about 20 %
+  lower (schematic, ``make startup-release``). The core starts and settles at codes 000000, 100000 and
+  111111, which give trimmed offsets of both signs, on ramps of 10 us, 1 us and 1 ms at the three corners
+  and at the fifteen crossings, within 46.5 us of the ramp's end in every case.
 
 Resistor share of the output spread
 -----------------------------------
+
+This section and the next were run on the first cut (w=10 l=4 mirror units, taps at VBE/2, schematic
+only) and have not been repeated on the current circuit.
 
 ``make refcal-res-mismatch`` runs refcal at tt with 20 fixed-seed mismatch samples, then the rec_refcal_res
 testbench on the same seeds, and prints iout0 for every sample of both runs with their sigma over mean.
@@ -23,10 +96,9 @@ The PDK scales the mismatch draw of each device family by its own parameter: sw_
 the bf and is parameters of pnp_05v5, sw_mm_cmim for the MIM capacitor, and sw_mm of res_high_po for the
 resistor body. rec_refcal_res sets every non-resistor one to zero with ``.param`` lines after the models
 and otherwise runs refcal unchanged. The draws are still taken and only multiplied by zero, so a seed gives
-every resistor exactly the same value in both runs. We checked this in sample 1 of both runs by reading
-the body resistance of three units (in R1a, R2b and R0), which agree to every digit, and the delvto of
-the amplifier devices, which is zero in the resistor-only run. The kit therefore separates the families
-cleanly.
+every resistor exactly the same value in both runs. In sample 1 of both runs the body resistance of three
+units (in R1a, R2b and R0) was read back and agrees to every digit, and the delvto of the amplifier
+devices reads zero in the resistor-only run. The kit therefore separates the families cleanly.
 
 Note that one parameter covers every res_high_po unit, so the divider taps cannot be separated from R0,
 the cascode bias resistor, the start-up resistor and Rz by the kit's switches alone. The resistor figure

@@ -1,4 +1,4 @@
-"""Datasheet curves from the run folders of `signoff run signoff/klarefcal.toml` (schematic)."""
+"""Datasheet curves from the run folders of `signoff run signoff/klarefcal.toml` (core blocks extracted)."""
 import sys
 from pathlib import Path
 

@@ -23,35 +23,42 @@ amplifier's offset through a 6-bit current DAC.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/klarefcal.toml` on the schematic (transistors, with
-estimated wire loads and no layout yet), at the corners tt (27 C, 1.8 V), ss_cold (-25 C, 1.62 V, high
-resistors) and ff_hot (125 C, 1.98 V, low resistors), and from the RTL or the routed logic where noted.
-The specification's limits are in `signoff/klarefcal.limits.toml`.
+The figures come from two runs at the corners tt (27 C, 1.8 V), ss_cold (-25 C, 1.62 V, high resistors)
+and ff_hot (125 C, 1.98 V, low resistors). The schematic column is `signoff sim` of the benches with
+`--schematic --samples 0`, so it has no mismatch rows. The extracted column is `signoff run
+signoff/klarefcal.toml`, with kr_pnp_array, kr_res_array, kr_core_mirror, kr_trim_dac and kr_amp from
+their drawn layouts with capacitance. kr_startup, kr_out_mirror and kr_cal_switch are not drawn, so signoff
+calls that run's rows met on the schematic. The specification's limits are in
+`signoff/klarefcal.limits.toml`.
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| Output current, each branch into 0.3 V and 1.1 V | 9.5 to 10.5 uA | 9.97 to 9.99 uA | tt |
-| Output current at every corner | 7.5 to 12.5 uA | 8.73 to 11.53 uA | all corners |
-| Output-current sigma over mean, 20 samples | at most 1.7 % | 1.34 % | tt |
-| Supply current, less the 40 uA delivered | at most 70 uA | 38.8 uA | tt |
-| Ramp start to lock and 1 % settling | at most 100 us | 80.5 us | all corners |
-| Box temperature coefficient, -25 to 125 C | at most 150 ppm/C | 55.1 to 58.0 ppm/C | all corners |
-| Line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.026 to 0.045 %/V | all corners |
-| Residual input offset, 20 samples | at most 0.5 mV | 0.23 mV worst | all corners |
-| Phase margin of the amplifier loop | at least 50 deg | 59.9 to 75.8 deg | all corners |
-| Start-up settling at codes 000000, 100000, 111111 | at most 100 us | 11.5 to 13.4 us | all corners |
-| Logic bench failures and unknowns after reset | 0 | 0 and 0 | RTL, Icarus |
-| Routed logic slack (slow, fast, 5 % derate) | at least 0 ns | setup 792 ns, hold 0.15 ns | stock flow |
+| Row | Limit | Schematic | Extracted | Where |
+|---|---|---|---|---|
+| Output current, each branch into 0.3 V and 1.1 V | 9.5 to 10.5 uA | 9.977 to 9.988 uA | 9.978 to 9.989 uA | tt |
+| Output current at every corner | 7.5 to 12.5 uA | 8.740 to 11.58 uA | 8.782 to 11.51 uA | all corners |
+| Output-current sigma over mean, 20 samples | at most 1.7 % | not run | 0.71 % | tt |
+| Supply current, less the 40 uA delivered | at most 70 uA | 38.7 uA | 38.7 uA | tt |
+| Ramp start to lock and 1 % settling | at most 100 us | 80.5 us | 80.5 us | all corners |
+| Box temperature coefficient, -25 to 125 C | at most 150 ppm/C | 55.0 to 57.5 ppm/C | 55.0 to 57.4 ppm/C | all corners |
+| Line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.008 to 0.021 %/V | 0.009 to 0.022 %/V | all corners |
+| Residual input offset, 20 samples | at most 0.5 mV | not run | 0.34 mV worst | all corners |
+| Phase margin of the amplifier loop | at least 50 deg | 80.7 to 87.9 deg | 81.3 to 87.1 deg | all corners |
+| Start-up settling at codes 000000, 100000, 111111 | at most 100 us | 11.0 to 13.6 us | 12.3 to 14.0 us | all corners |
+| Start-up after 1 us and 1 ms ramps, from the ramp's end | at most 100 us | 0 to 46.5 us | 0 to 40.8 us | all corners |
+| Logic bench failures and unknowns after reset | 0 | 0 and 0 | | RTL, Icarus |
+| Routed logic slack (slow, fast, 5 % derate) | at least 0 ns | setup 792 ns, hold 0.15 ns | | stock flow |
 
-The datasheet, with its curves, is doc/datasheet.rst. The temperature-coefficient rows are the
-specification's on extracted layout. Until the core is drawn they
-are judged on the schematic, and signoff/pending says so.
+Each drawn block also passes Magic and KLayout DRC and netgen LVS in its own configuration. Fifteen
+crossings of the ranges (sf and fs at both temperature and supply ends, slow-cold and fast-hot at 1.62 V
+against each resistor corner) meet the same limits with the core drawn, and five of them are kept in
+`signoff/klarefcal_crossings.toml`. The datasheet, with its curves and the layout of each block, is
+doc/datasheet.rst. The Verilog-A model is not built yet, and signoff/pending says so.
 
 ## Set-up and use
 
 Two commands do the whole set-up on a fresh machine of this kind, which carries ngspice, Icarus, Yosys,
-OpenROAD, the SKY130 kit and signoff. The first installs the Python packages of `requirements.txt`, builds
-the logic and runs the main bench, the whole circuit at typical. The second runs the tests.
+OpenROAD, Magic, netgen, KLayout, the SKY130 kit and signoff. The first installs the Python packages of
+`requirements.txt`, builds the logic and the layout and runs the main bench, the whole circuit at typical.
+The second runs the tests.
 
 ```
 make bench
@@ -68,6 +75,12 @@ specification over corners and mismatch, runs the planted faults, and prints its
 Only SIGNOFF PASS is signed off. Open items stand in `signoff/pending`, which CI prints, and the verdict stays
 short of a pass until they are closed.
 
+| Configuration | Judges |
+|---|---|
+| signoff/klarefcal.toml | Every row of the specification at tt, ss_cold and ff_hot, on the drawn blocks' extraction, and the planted faults |
+| signoff/klarefcal_crossings.toml | The main function, line regulation, phase margin, amplifier gain and start-up at five crossings of the ranges that the locked corners miss |
+| signoff/kr_pnp_array.toml and the other drawn blocks' | Zero DRC errors, an LVS match and one row on the block alone, and the layout fault |
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -75,7 +88,8 @@ short of a pass until they are closed.
 | cells/ | One SPICE subcircuit a block, and the top level klarefcal |
 | logic/ | The calibration search in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks, command benches and their Python measurements |
-| scripts/ | The measurement module and the resistor-array generator |
+| layout/ | The klayout.db script that draws the core's blocks, and the Magic scripts of their devices |
+| scripts/ | The measurement module, the resistor-array generator, the crossing grid and the plot scripts |
 | tests/ | pytest tests, own test inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| signoff/ | The sign-off configurations, the locked limits and the pending list |
 | doc/ | Design review, design notes, coefficients, amplifier notes and recorded runs |
