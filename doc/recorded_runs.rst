@@ -16,7 +16,9 @@ capacitor corners, and sf and fs at -25 and 125 C and at 1.62 and 1.98 V. The re
 nominal where no suffix is given. The whole circuit was run once, on the extracted blocks, before the
 hold node of kr_amp was shielded (see the design notes). The calibrated codes of refcal and line carry
 the shift of about one LSB that the node then gave, which moves the output current by less than 0.5 %.
-The loop and start-up benches do not use the calibration mode.
+The loop and start-up benches do not use the calibration mode. Loop, start-up and line were repeated at
+all fifteen corners after the shielding, and every figure in the table stayed within 0.1 degree, 0.1 us
+and 0.001 %/V.
 
 =====================  ======  ======  ============  =======  ==========  ============  ============
 Corner                 PM deg  Amp dB  iout uA       Line     Start-up    Ramp 1 us     Ramp 1 ms
