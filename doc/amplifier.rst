@@ -47,7 +47,7 @@ branch hangs on dacp alone. A lone PMOS there is off wherever pg sits below its 
 1.62 V), which leaves the loop uncompensated. The normal-mode load is the hold switch, 1.8 pF of C_hold
 and the gates of 26 core units, about 10 pF in all, and the loop's feedback factor is 0.6.
 
-The amplifier draws 8.1 uA and the DAC 0.6 to 0.75 uA.
+The amplifier and the DAC draw 8.7 to 9.0 uA together (amp_open, extracted).
 
 Offset and trim
 ---------------
@@ -77,8 +77,9 @@ unit-to-diode ratio falls as the pair's 1/gm rises. The drift left is within 6 %
 Note that this rests on the models' geometry dependence of the threshold, which extraction does not
 check.
 
-The same geometry difference spreads the step with process, from 0.27 mV at ss_cold to 0.36 mV at
-ff_hot. The range at ss_cold sets the unit current, so half an LSB at ff_hot is 0.18 mV.
+The same geometry difference spreads the step with process, from 0.265 mV at ss_cold to 0.366 mV at
+ff_hot. The range at ss_cold sets the unit current, so half an LSB at ff_hot is 0.18 mV. The reference
+is a fifth of a core unit and 5 % more, which keeps the range beyond 8 mV at ss_cold.
 
 Calibration mode
 ----------------
@@ -119,8 +120,9 @@ amp_cmp       Normal-mode lock, then cal. A slow ramp finds the comparator thres
               alternate in sign from 4 mV down to 0.03 mV. cmp_errors, cmp_min_swing_v
 ============  ==================================================================================
 
-``make dac-sweep`` runs dac_sweep at ff_hot. On the schematic without mismatch it prints a step of
-0.360 mV, a carry DNL of -0.025 LSB at 011111 to 100000, and no code's DNL beyond 0.025 LSB.
+``make dac-sweep`` runs dac_sweep at ff_hot. On the extracted DAC and amplifier without mismatch it
+prints a step of 0.366 mV, a carry DNL of -0.025 LSB at 011111 to 100000, and no code's DNL beyond
+0.025 LSB.
 
 Results
 -------

@@ -28,12 +28,12 @@ current to 10 uA at tt and 27 C.
 Resistor  Units    Nodes            Value at tt, 27 C
 ========  =======  ===============  =================
 R0        6        b to e2          10.88 kOhm
-R1a, R1b  40 + 40  a to ma to vss   145.0 kOhm
-R2a, R2b  40 + 40  b to mb to vss   145.0 kOhm
+R1a, R1b  32 + 48  a to ma to vss   145.0 kOhm
+R2a, R2b  32 + 48  b to mb to vss   145.0 kOhm
 ========  =======  ===============  =================
 
-This gives m = 80/6 = 13.333. The netlist cells/kr_res_array.spice is typed out by
-scripts/gen_res_array.py, and a test checks that the two agree. Every unit is its own
+This gives m = 80/6 = 13.333, with the taps ma and mb at 0.6 of V(a) and V(b). The netlist
+cells/kr_res_array.spice is typed out by scripts/gen_res_array.py, and a test checks that the two agree. Every unit is its own
 instance with its body on vss.
 
 The head of a res_high_po unit has no temperature coefficient in the model, so gamma must
