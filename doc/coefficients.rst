@@ -33,8 +33,8 @@ R2a, R2b  32 + 48  b to mb to vss   145.0 kOhm
 ========  =======  ===============  =================
 
 This gives m = 80/6 = 13.333, with the taps ma and mb at 0.6 of V(a) and V(b). The netlist
-cells/kr_res_array.spice is typed out by scripts/gen_res_array.py, and a test checks that the two agree. Every unit is its own
-instance with its body on vss.
+cells/kr_res_array.spice is typed out by scripts/gen_res_array.py, and a test checks that the two
+agree. Every unit is its own instance with its body on vss.
 
 The head of a res_high_po unit has no temperature coefficient in the model, so gamma must
 be taken on the drawn unit. The head is about 115 Ohm of the 1813 Ohm unit, and it lowers
