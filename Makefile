@@ -2,7 +2,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps bench test pytest signoff clean
 
-all: logic layout
+all: logic layout model
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -117,6 +117,21 @@ crossings-sweep: logic layout
 
 datasheet-plots:
 	python3 scripts/datasheet_plots.py
+
+# MODEL
+# The model bench compiles its own copy in each run folder; this one is for users and the tests.
+.PHONY: model model-samples-tc
+
+model: build/model/klarefcal.osdi
+
+build/model/klarefcal.osdi: model/klarefcal.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# Transistor TC of the first five mismatch samples beside the model's, for the notes on recorded runs
+model-samples-tc: logic layout
+	signoff sim $(REC_CONFIG) model --corner tt --samples 5 -j 5
+	signoff sim $(REC_CONFIG) tc --corner tt --samples 5 -j 5
 
 # LAYOUT
 # Magic's generator draws the devices (layout/*.tcl), and layout/draw_core.py places and wires every block.

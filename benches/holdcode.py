@@ -152,8 +152,10 @@ def sweep_deck(header, netlist, code, points, set_point, supply="{vdd}"):
                         points=" ".join(f"{point:g}" for point in points), set_point=set_point)
 
 
-def held_sweep(folder, header, netlist, code, points, set_point, supply="{vdd}"):
+def held_sweep(folder, header, netlist, code, points, set_point, supply="{vdd}", edit=None):
     text = sweep_deck(header, netlist, code, points, set_point, supply)
+    if edit:
+        text = edit(text)
     (folder / "sweep_points").unlink(missing_ok=True)
     run(text, folder, "sweep")
     data = measure.read_wrdata(folder / "sweep_points")
