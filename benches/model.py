@@ -64,7 +64,7 @@ def fit_vbe(temps, vbe):
 
 
 def fit_quadratic(temps, values):
-    """Value at TNOM and its first and second derivatives' coefficients, absolute."""
+    """Value at TNOM and the coefficients of (T - TNOM) and of its square."""
     second, first, value = np.polyfit(np.asarray(temps, dtype=float) - TNOM, np.asarray(values, dtype=float), 2)
     return value, first, second
 
