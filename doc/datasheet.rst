@@ -7,7 +7,7 @@ offset at every power-up. The core adds a VBE/R1 current to a delta-VBE/R0 curre
 chosen from the first-order coefficients of VT, VBE and the resistor (see the coefficient notes). The amplifier
 reads the core at divider taps of 0.6 VBE.
 
-The figures come from two runs at the corners tt (27 C, 1.8 V), ss_cold (ss, -25 C, 1.62 V, high
+The figures come from these runs at the corners tt (27 C, 1.8 V), ss_cold (ss, -25 C, 1.62 V, high
 resistors and capacitors) and ff_hot (ff, 125 C, 1.98 V, low resistors and capacitors):
 
 * Schematic: ``signoff sim signoff/klarefcal.toml refcal tc line loop startup startup_ramp --schematic
@@ -17,6 +17,11 @@ resistors and capacitors) and ff_hot (ff, 125 C, 1.98 V, low resistors and capac
   kr_trim_dac and kr_amp from their drawn layouts with capacitance. kr_startup, kr_out_mirror and
   kr_cal_switch stay schematic, and the routes between blocks are estimated, because the top level is
   not drawn yet. The mismatch rows were run on this netlist only.
+* Model: the model bench of the same run, which fits model/klarefcal.va to block runs on the extracted
+  netlist at each corner and runs it in ngspice through OpenVAF. Its output current is the branch at the
+  corner's temperature and supply with the code that the model's own search picks (100000 at every corner).
+* Beside the rows: ``signoff sim signoff/klarefcal.toml output_ac --corner tt,ss_cold,ff_hot`` on the
+  extracted netlist, code 100000 held.
 
 The curves are drawn by ``make datasheet-plots`` (scripts/datasheet_plots.py) from the extracted run.
 
@@ -35,7 +40,18 @@ clk          input      1 MHz calibration clock, also the flip-flop ahead of cmp
 cmp          output     sign of the amplifier output at the held pg, full swing
 ===========  =========  =======================================================================
 
-The calibration logic kr_cal_sar (logic/kr_cal_sar.sv) takes clk, rst_n and cmp and drives trim, cal and done.
+The calibration logic kr_cal_sar (logic/kr_cal_sar.sv) sits beside the analog block in the digital domain.
+
+===========  =========  =======================================================================
+Pin          Direction  Function
+===========  =========  =======================================================================
+clk          input      1 MHz, shared with the analog block's clk
+rst_n        input      asynchronous reset, low; release it once vdd is up, and the search starts
+cmp          input      from the analog block's cmp
+trim[5:0]    output     to trim5..0, 100000 from reset
+cal          output     to cal
+done         output     high once the code is final, until the next reset
+===========  =========  =======================================================================
 
 Operation
 ---------
@@ -44,10 +60,30 @@ The core starts on the supply ramp through its start-up device, which releases a
 that corner's output), 6.6 uA at ss_cold (75 %) and 6.2 uA at ff_hot (54 %), and returns about 20 % lower
 (schematic, ``make startup-release``). Start-up holds at ramps of 1 us, 10 us and 1 ms and at every trim
 code that the logic can present during the ramp. After reset is
-released the logic waits 16 clocks, opens the amplifier with cal, and searches the six trim bits at four
-clocks a bit. It then closes the loop for 12 clocks, so that the core re-locks at the
-new code, and repeats the decision over a window of eight codes around the first result. done rises
-81 clocks after reset, and the code is held until the next reset.
+released the logic waits for the core, opens the amplifier with cal, and searches the six trim bits at four
+clocks a bit. It then closes the loop so that the core re-locks at the new code, and searches the three low
+bits again around the first result. The code is held from done until the next reset. In the whole-circuit
+bench, with a 10 us ramp and reset released at 11 us, the current is within 1 % of its final value 80.5 us
+after the ramp starts.
+
+Calibration timing, in rising clk edges after rst_n is released:
+
+==========================  ==========================================================================
+Edge                        Event
+==========================  ==========================================================================
+1 to 15                     wait with trim at 100000 while the core settles
+16                          cal rises: the amplifier becomes a comparator on the held pg
+18                          first search starts at 100000
+22, 26, 30, 34, 38, 42      decisions on trim5 to trim0, cmp sampled at each
+42                          cal falls and the loop closes at the first code
+55                          cal rises after 12 clocks of re-lock
+57                          second search starts at the first code, clamped to 4 to 60
+61, 65, 69                  decisions on trim2 to trim0
+69                          cal falls at the final code
+70                          done rises
+==========================  ==========================================================================
+
+The edges are those of the logic's testbench (sar_rtl), which fails if any of them moves.
 
 Characteristics
 ---------------
@@ -56,24 +92,27 @@ signoff prints every transistor row of the extracted run as met "on the schemati
 kr_out_mirror and kr_cal_switch are not drawn. The five blocks of the core are simulated from their
 extraction in that run.
 
-=================================================  =================  ===============  ===============  ========
-Parameter                                          Limit              Schematic        Extracted        Corners
-=================================================  =================  ===============  ===============  ========
-Output current, each branch, 0.3 V and 1.1 V       9.5 to 10.5 uA     9.977 to 9.988   9.978 to 9.989   tt
-Output current, each branch                        7.5 to 12.5 uA     8.740 to 11.58   8.782 to 11.51   all
-Output-current sigma over mean, 20 samples         at most 1.7 %      not run          0.71 %           tt
-Supply current, less the 40 uA delivered           at most 70 uA      38.7 uA          38.7 uA          tt
-Supply ramp start to lock and 1 % settling         at most 100 us     80.5 us          80.5 us          all
-Box temperature coefficient, -25 to 125 C          at most 150 ppm/C  55.0 to 57.5     55.0 to 57.4     all
-Box temperature coefficient at typical (stretch)   at most 60 ppm/C   55.0             55.0             tt
-Line regulation, 1.62 to 1.98 V                    at most 0.5 %/V    0.008 to 0.021   0.009 to 0.022   all
-Residual input offset, 20 samples                  at most 0.5 mV     not run          0.34 mV worst    all
-Uncalibrated input offset, sigma of 20 samples     reported           not run          0.92 to 0.93 mV  all
-Phase margin of the amplifier loop                 at least 50 deg    80.7 to 87.9     81.3 to 87.1     all
-Start-up, 10 us ramp, codes 000000, 100000, 111111 at most 100 us     11.0 to 13.6 us  12.3 to 14.0 us  all
-Start-up after ramps of 1 us and 1 ms              at most 100 us     0 to 46.5 us     0 to 40.8 us     all
-TC with +-8.5 mV planted at the input pair         at most 150 ppm/C  not run          67.1 to 105.7    all
-=================================================  =================  ===============  ===============  ========
+==================================================  =================  ===============  ===============  ===============  ========
+Parameter                                           Limit              Schematic        Extracted        Model            Corners
+==================================================  =================  ===============  ===============  ===============  ========
+Output current, each branch, 0.3 V and 1.1 V        9.5 to 10.5 uA     9.977 to 9.988   9.978 to 9.989   9.989            tt
+Output current, each branch                         7.5 to 12.5 uA     8.740 to 11.58   8.782 to 11.51   8.747 to 11.58   all
+Output-current sigma over mean, 20 samples          at most 1.7 %      not run          0.71 %           not modelled     tt
+Supply current, less the 40 uA delivered            at most 70 uA      38.7 uA          38.7 uA          not modelled     tt
+Supply ramp start to lock and 1 % settling          at most 100 us     80.5 us          80.5 us          not modelled     all
+Box temperature coefficient, -25 to 125 C           at most 150 ppm/C  55.0 to 57.5     55.0 to 57.4     55.9 to 58.5     all
+Box temperature coefficient at typical (stretch)    at most 60 ppm/C   55.0             55.0             56.1             tt
+TC sigma, 20 samples, own calibration (stretch)     at most 40 ppm/C   not run          not run          5.1              tt
+Line regulation, 1.62 to 1.98 V                     at most 0.5 %/V    0.008 to 0.021   0.009 to 0.022   0.010 to 0.022   all
+Model against transistors, largest current error    at most 1 %                         0.20 to 0.68 %                    all
+Residual input offset, 20 samples                   at most 0.5 mV     not run          0.34 mV worst    not modelled     all
+Uncalibrated input offset, sigma of 20 samples      reported           not run          0.92 to 0.93 mV  not modelled     all
+Phase margin of the amplifier loop                  at least 50 deg    80.7 to 87.9     81.3 to 87.1     not modelled     all
+Start-up, 10 us ramp, codes 000000, 100000, 111111  at most 100 us     11.0 to 13.6 us  12.3 to 14.0 us  not modelled     all
+Start-up after ramps of 1 us and 1 ms               at most 100 us     0 to 46.5 us     0 to 40.8 us     not modelled     all
+TC with +-8.5 mV planted at the input pair          at most 150 ppm/C  not run          67.1 to 105.7    not modelled     all
+R1/R0 against the equation 5 optimum                within 0.5 %                        0.22 to 0.28 %                    all
+==================================================  =================  ===============  ===============  ===============  ========
 
 The temperature coefficient is the box method, (max - min) / (mean x 150 C), with the code held from a
 27 C calibration, so it includes the drift of the trim step. Start-up after a fast or slow ramp is
@@ -85,6 +124,51 @@ Fifteen crossings of the ranges beyond the three corners (the skewed processes a
 supply ends, and slow-cold and fast-hot at 1.62 V against each resistor corner) were run once with the
 core drawn: every one meets the limits above on the main function, line regulation, phase margin and
 start-up (see the notes on recorded runs). Five of them are kept in signoff/klarefcal_crossings.toml.
+
+Output port
+-----------
+
+These figures have no row in the specification. They come from small-signal analyses of branch 0 at the
+operating point of the whole circuit with code 100000 held and all four loads at one voltage (extracted
+core blocks, ``signoff sim signoff/klarefcal.toml output_ac --corner tt,ss_cold,ff_hot``).
+
+===================================================  ==============  ==============  ==============
+Parameter                                            tt              ss_cold         ff_hot
+===================================================  ==============  ==============  ==============
+Output resistance at 1 Hz, output at 0.3 V           91 MOhm         140 MOhm        40 MOhm
+Output resistance at 1 Hz, output at 1.1 V           43 MOhm         24 MOhm         24 MOhm
+Supply rejection at 1 kHz, (di/dvdd)/iout            -29.7 dB        -29.0 dB        -30.4 dB
+Supply rejection at 1 MHz, (di/dvdd)/iout            +11.6 dB        +15.4 dB        +9.3 dB
+Output-current noise at 1 kHz (estimate)             19 pA/rtHz      15 pA/rtHz      25 pA/rtHz
+Output-current noise at 1 MHz (estimate)             3.9 pA/rtHz     4.8 pA/rtHz     3.9 pA/rtHz
+Output-current noise, 10 Hz to 1 MHz (estimate)      9.0 nA rms      7.7 nA rms      11.3 nA rms
+===================================================  ==============  ==============  ==============
+
+Supply rejection is given in dB of the current's relative change per volt, so -60 dB is 0.1 % of iout per
+volt of supply. At DC it is about -74 dB, which is the line regulation above. It rises from a few hertz,
+and above 0 dB near 1 MHz the current moves by more than its own value per volt of ripple. A supply that
+feeds other blocks should therefore be filtered at the reference, or its ripple kept below about 1 mV at
+1 MHz for 0.4 % of current ripple. The noise figures are estimates from ngspice's .noise on the operating point,
+with the kit's device noise models, and have not been compared with a transient noise run.
+
+The output current changes by 0.11 % between loads of 0.3 V and 1.1 V at tt (refcal bench), which matches
+an average output resistance of about 70 MOhm over that range.
+
+Verilog-A model
+---------------
+
+model/klarefcal.va (module klarefcal_branch, ports vdd, vss and iout) gives one branch's current as
+
+    I = k_mirror (1 + k_tc1 dT) (VBE(T) / R1(T) + VT ln(ratio(T)) / R0(T)) (1 + g_off (Vos(T) - s(T) (code - 32))) (1 + lambda (VDD - 1.8))
+
+with VBE(T) = VG0 - (VG0 - VBE0) T/T0 - eta VT ln(T/T0) at the PTAT current of R0, R(T) = R (1 + tc1 dT +
+tc2 dT^2), and g_off from R0, R2, the divider tap and the emitter currents. Its parameters are fitted at each
+corner by the model bench and printed in its log. ``make model`` compiles it to build/model/klarefcal.osdi for
+ngspice's ``pre_osdi``. It is continuous in time and has no start-up or calibration: code is a parameter,
+so a system model sets it to the code that the logic would find. The model leaves out the core mirror's and
+the divider taps' mismatch, which the calibration does not trim, so its TC spread over mismatch (5.1 ppm/C) is
+a lower bound. Over five mismatch samples of the whole circuit the TC spread is 14.5 ppm/C (see the notes on
+recorded runs).
 
 Curves
 ------
@@ -101,6 +185,17 @@ Branch 0 against supply at each corner's temperature, code held (line bench).
 
 Branch 0 and the trim code through the 10 us supply ramp, the two searches and the load step from 0.3 V to
 1.1 V at 120 us (refcal bench).
+
+.. image:: img/model_vs_transistors.png
+
+The model against the whole circuit at each corner: code 100000 over temperature (lines and dots), and the
+end codes, the planted offsets of -2.8 and +2.8 mV and the supply ends at the corner's temperature (x in the
+error plot) (model bench, extracted blocks).
+
+.. image:: img/tc_sigma_model.png
+
+Box TC of the model over 20 mismatch samples at tt, each fitted to its own block runs and calibrated by the
+model's own search at 27 C (model bench, extracted blocks).
 
 Layout
 ------
@@ -137,7 +232,7 @@ kr_amp          115.6 x 135.0   15603       input pair and load pair each in two
 Not yet characterised
 ---------------------
 
-- The Verilog-A model and its agreement with the extracted transistors.
-- The top level, kr_startup, kr_out_mirror and kr_cal_switch as drawn layout.
-- Output resistance over 0.3 to 1.1 V and supply rejection at 1 kHz and 1 MHz, which have no bench yet.
-- Noise. ngspice has no periodic noise analysis, and no .noise run has been made.
+- The top level, kr_startup, kr_out_mirror and kr_cal_switch as drawn layout, and the routes between blocks,
+  which are estimated in kr_wire_load.
+- Noise beyond the small-signal estimate. ngspice has no periodic noise analysis, and no transient noise
+  run has been made.

@@ -55,12 +55,68 @@ def power_up():
     figure.savefig(OUT / "power_up.png", dpi=110)
 
 
+def model_against_transistors():
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
+    for corner in CORNERS:
+        folder = RUNS / "model" / corner
+        sweep = measure.read_wrdata(folder / "model_case0")
+        line, = top.plot(sweep[:, 0], sweep[:, 1] * 1e6, linewidth=1, label=f"{corner} model")
+        points = np.genfromtxt(folder / "model_points.csv", delimiter=",", names=True, dtype=None, encoding=None)
+        if points.size == 0:
+            raise SystemExit(f"no comparison points at {corner}")
+        swept = points["case"] == "temperature"
+        transistors = (points["transistors_min_ua"] + points["transistors_max_ua"]) / 2
+        top.plot(points["temp_c"][swept], transistors[swept], "o", color=line.get_color(), markersize=3)
+        error = (points["model_ua"] - transistors) / transistors * 100
+        bottom.plot(points["temp_c"][swept], error[swept], "o-", color=line.get_color(), markersize=3,
+                    linewidth=0.8, label=corner)
+        bottom.plot(points["temp_c"][~swept], error[~swept], "x", color=line.get_color(), markersize=5)
+    top.set_ylabel("iout (uA)")
+    top.set_title("Model (lines) against transistors (dots), code 100000")
+    top.grid(True, alpha=0.3)
+    top.legend(fontsize=7)
+    bottom.axhline(1, color="grey", linewidth=0.8, linestyle="--")
+    bottom.axhline(-1, color="grey", linewidth=0.8, linestyle="--")
+    bottom.set_ylabel("model error (%)")
+    bottom.set_xlabel("Temperature (C)")
+    bottom.set_title("Error, x: end codes, planted offsets and supply ends", fontsize=9)
+    bottom.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "model_vs_transistors.png", dpi=110)
+
+
+def sample_figures(bench, name):
+    values = []
+    for folder in sorted((RUNS / bench).glob("tt_sample_*")):
+        lines = [line for line in (folder / "command.log").read_text().splitlines() if line.startswith(f"{name} = ")]
+        if len(lines) != 1:
+            raise SystemExit(f"{folder} prints {name} {len(lines)} times")
+        values.append(float(lines[0].split("=")[1]))
+    if not values:
+        raise SystemExit(f"no samples of {bench} under {RUNS}")
+    return np.array(values)
+
+
+def tc_sigma_histogram():
+    values = sample_figures("model", "tc_ppm")
+    figure, axes = plt.subplots(figsize=(5.5, 3.0))
+    axes.hist(values, bins=10)
+    axes.set_xlabel("Box TC from the model (ppm/C)")
+    axes.set_ylabel("samples")
+    axes.set_title(f"{len(values)} mismatch samples at tt, mean {values.mean():.1f}, sigma {values.std(ddof=1):.1f} ppm/C")
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "tc_sigma_model.png", dpi=110)
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     held_code_curves("tc", "Temperature (C)", "Output current, code held from a 27 C calibration",
                      "iout_vs_temperature.png")
     held_code_curves("line", "Supply (V)", "Output current against supply, code held", "iout_vs_supply.png")
     power_up()
+    model_against_transistors()
+    tc_sigma_histogram()
 
 
 if __name__ == "__main__":

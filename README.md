@@ -31,33 +31,41 @@ their drawn layouts with capacitance. kr_startup, kr_out_mirror and kr_cal_switc
 calls that run's rows met on the schematic. The specification's limits are in
 `signoff/klarefcal.limits.toml`.
 
-| Row | Limit | Schematic | Extracted | Where |
-|---|---|---|---|---|
-| Output current, each branch into 0.3 V and 1.1 V | 9.5 to 10.5 uA | 9.977 to 9.988 uA | 9.978 to 9.989 uA | tt |
-| Output current at every corner | 7.5 to 12.5 uA | 8.740 to 11.58 uA | 8.782 to 11.51 uA | all corners |
-| Output-current sigma over mean, 20 samples | at most 1.7 % | not run | 0.71 % | tt |
-| Supply current, less the 40 uA delivered | at most 70 uA | 38.7 uA | 38.7 uA | tt |
-| Ramp start to lock and 1 % settling | at most 100 us | 80.5 us | 80.5 us | all corners |
-| Box temperature coefficient, -25 to 125 C | at most 150 ppm/C | 55.0 to 57.5 ppm/C | 55.0 to 57.4 ppm/C | all corners |
-| Line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.008 to 0.021 %/V | 0.009 to 0.022 %/V | all corners |
-| Residual input offset, 20 samples | at most 0.5 mV | not run | 0.34 mV worst | all corners |
-| Phase margin of the amplifier loop | at least 50 deg | 80.7 to 87.9 deg | 81.3 to 87.1 deg | all corners |
-| Start-up settling at codes 000000, 100000, 111111 | at most 100 us | 11.0 to 13.6 us | 12.3 to 14.0 us | all corners |
-| Start-up after 1 us and 1 ms ramps, from the ramp's end | at most 100 us | 0 to 46.5 us | 0 to 40.8 us | all corners |
-| Logic bench failures and unknowns after reset | 0 | 0 and 0 | | RTL, Icarus |
-| Routed logic slack (slow, fast, 5 % derate) | at least 0 ns | setup 792 ns, hold 0.15 ns | | stock flow |
+| Row | Limit | Schematic | Extracted | Model | Where |
+|---|---|---|---|---|---|
+| Output current, each branch into 0.3 V and 1.1 V | 9.5 to 10.5 uA | 9.977 to 9.988 uA | 9.978 to 9.989 uA | 9.989 uA | tt |
+| Output current at every corner | 7.5 to 12.5 uA | 8.740 to 11.58 uA | 8.782 to 11.51 uA | 8.747 to 11.58 uA | all corners |
+| Output-current sigma over mean, 20 samples | at most 1.7 % | not run | 0.71 % | | tt |
+| Supply current, less the 40 uA delivered | at most 70 uA | 38.7 uA | 38.7 uA | | tt |
+| Ramp start to lock and 1 % settling | at most 100 us | 80.5 us | 80.5 us | | all corners |
+| Box temperature coefficient, -25 to 125 C | at most 150 ppm/C | 55.0 to 57.5 ppm/C | 55.0 to 57.4 ppm/C | 55.9 to 58.5 ppm/C | all corners |
+| Box temperature coefficient at typical (stretch) | at most 60 ppm/C | 55.0 ppm/C | 55.0 ppm/C | 56.1 ppm/C | tt |
+| TC sigma over 20 samples, own calibration (stretch) | at most 40 ppm/C | | | 5.1 ppm/C | tt |
+| Line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.008 to 0.021 %/V | 0.009 to 0.022 %/V | 0.010 to 0.022 %/V | all corners |
+| Model against transistors, largest current error | at most 1 % | | 0.20 to 0.68 % | | all corners |
+| Residual input offset, 20 samples | at most 0.5 mV | not run | 0.34 mV worst | | all corners |
+| Phase margin of the amplifier loop | at least 50 deg | 80.7 to 87.9 deg | 81.3 to 87.1 deg | | all corners |
+| Start-up settling at codes 000000, 100000, 111111 | at most 100 us | 11.0 to 13.6 us | 12.3 to 14.0 us | | all corners |
+| Start-up after 1 us and 1 ms ramps, from the ramp's end | at most 100 us | 0 to 46.5 us | 0 to 40.8 us | | all corners |
+| TC with +-8.5 mV planted at the input pair | at most 150 ppm/C | not run | 67.1 to 105.7 ppm/C | | all corners |
+| R1/R0 against the equation 5 optimum | within 0.5 % | | 0.22 to 0.28 % | | all corners |
+| Logic bench failures and unknowns after reset | 0 | 0 and 0 | | | RTL, Icarus |
+| Routed logic slack (slow, fast, 5 % derate) | at least 0 ns | setup 792 ns, hold 0.15 ns | | | stock flow |
+
+The model column is the model bench of the extracted run: model/klarefcal.va fitted to block runs at each
+corner and run in ngspice through OpenVAF.
 
 Each drawn block also passes Magic and KLayout DRC and netgen LVS in its own configuration. Fifteen
 crossings of the ranges (sf and fs at both temperature and supply ends, slow-cold and fast-hot at 1.62 V
 against each resistor corner) meet the same limits with the core drawn, and five of them are kept in
 `signoff/klarefcal_crossings.toml`. The datasheet, with its curves and the layout of each block, is
-doc/datasheet.rst. The Verilog-A model is not built yet, and signoff/pending says so.
+doc/datasheet.rst, which also gives the output resistance, supply rejection and noise, the calibration timing and the model's equation.
 
 ## Set-up and use
 
 Two commands do the whole set-up on a fresh machine of this kind, which carries ngspice, Icarus, Yosys,
-OpenROAD, Magic, netgen, KLayout, the SKY130 kit and signoff. The first installs the Python packages of
-`requirements.txt`, builds the logic and the layout and runs the main bench, the whole circuit at typical.
+OpenROAD, Magic, netgen, KLayout, OpenVAF, the SKY130 kit and signoff. The first installs the Python packages of
+`requirements.txt`, builds the logic, the layout and the model and runs the main bench, the whole circuit at typical.
 The second runs the tests.
 
 ```
@@ -87,6 +95,7 @@ short of a pass until they are closed.
 |---|---|
 | cells/ | One SPICE subcircuit a block, and the top level klarefcal |
 | logic/ | The calibration search in SystemVerilog and its d_cosim wrapper |
+| model/ | The Verilog-A model of a branch, for OpenVAF |
 | benches/ | ngspice decks, command benches and their Python measurements |
 | layout/ | The klayout.db script that draws the core's blocks, and the Magic scripts of their devices |
 | scripts/ | The measurement module, the resistor-array generator, the crossing grid and the plot scripts |
