@@ -227,3 +227,20 @@ Latch-up spacing in long devices
    The trim DAC's 20 um units and the amplifier's second-stage row put n-diffusion more than 15 um from a
    substrate tap (Magic's LU.2), and the core mirror put p-diffusion more than 15 um from an n-tap (LU.3).
    Tap strips now run between the rows.
+
+Model
+-----
+
+One delta-VBE ratio for every temperature
+   The first fit took a single area ratio, the mean of exp(delta-VBE/VT) over the sweep. In the drawn array
+   that ratio rises from 8.22 at -25 C to 8.34 at 125 C, so the model's PTAT half ran high when cold and low
+   when hot. The model missed the transistors by 0.15 % at -25 C and 0.25 % at 125 C (tt, extracted), and its
+   box TC read 72 ppm/C against the circuit's 55. The ratio now has a linear temperature coefficient of its
+   own, and the ends agree within 0.03 %.
+
+Offset gain to first order
+   With g_off = -(1/R2 + 1/R0)/(tap I), the codes 000000 and 111111 missed the transistors by 1.6 and 1.2 %
+   at tt. An offset parts the two emitter currents, and delta-VBE and VBE1 follow them, which adds
+   VT/(Iptat R), about 3.7 %, to each path. With that term the end codes agree within 0.13 and 0.31 % at tt.
+   The largest error left is 0.68 % at ff_hot for code 111111, a 17 % change that a first-order term
+   cannot follow exactly.

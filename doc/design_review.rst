@@ -134,3 +134,17 @@ name, and the plan for corners, layout and the model was read again, which added
      - medium
      - The command benches' decks name a link to the image in the run folder.
      - tests/test_holdcode_paths.py, and tc run once from such a checkout
+   * - A slip in a block that the model's fit measures moves the model with the transistors. R0 of five
+       units gives 11.03 uA on both at tt, and err_pct stays within 0.5 %, so agreement cannot catch it.
+     - low
+     - Nothing in the model. The output-current rows catch such a slip.
+     - model at tt on the schematic with R0 of five units (notes on recorded runs)
+   * - A slip that the fit cannot see. R1a drawn with 31 units sets the taps 1.27 % apart, raises the
+       transistors' current by 8 % and the model's by 0.6 %, because the resistor run measures R1 as a
+       whole and the model takes the taps from the unit counts.
+     - high
+     - The model bench compares the model with the whole circuit's own held-code sweeps at each corner,
+       over temperature, supply, the end codes and planted offsets of -2.8 and +2.8 mV, with the trim term
+       centred at code 32.
+     - model_agreement, and the planted fault res_r1a_unit_short of signoff/klarefcal.toml (err_pct 9.1 to
+       10.5 %)

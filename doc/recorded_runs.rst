@@ -187,4 +187,50 @@ ff_hot   +8.5       -7.30    13    0.15      138.0
   from -25 to 125 C, inside the budget of 10 %. The design review's estimate for a flat DAC into a pair
   whose gm follows 1/T was about 70 ppm/C per mV.
 * A raw-offset sigma of 2.5 mV alone would therefore spread the TC by roughly 20 to 35 ppm/C, close to
-  the 40 ppm/C stretch row for the TC sigma. That row is judged on the model, which does not exist yet.
+  the 40 ppm/C stretch row for the TC sigma. That row is judged on the model (see below).
+
+Model against the transistors' mismatch samples
+-----------------------------------------------
+
+``make model-samples-tc`` runs the model bench and the tc bench at tt on the first five of the fixed seeds
+that the tc_sigma_model row uses, with the blocks extracted. The model bench fits each sample from its own
+block runs and calibrates by rounding the referred offset at 27 C. The tc bench calibrates the whole circuit
+with the logic at 27 C and sweeps the held code over -25 to 125 C. The kit draws mismatch per device in the
+order of the netlist, and the block decks name and order the devices differently from the whole circuit, so a
+seed gives each bench its own draw of the same distributions. The samples are therefore compared by their
+spread and not one by one. TC is the box method in ppm/C, over the four branches for the transistors.
+The model's figures below are samples 1 to 5 of the row's own 20-sample run, on the same seeds.
+
+======  ===============  ==============  ==========  =========
+Sample  Transistor code  Transistor TC   Model code  Model TC
+======  ===============  ==============  ==========  =========
+1       36               75.4 to 86.3    35          70.7
+2       33               85.6 to 99.4    34          57.4
+3       39               58.4 to 62.5    34          59.0
+4       32               52.8 to 60.9    27          62.5
+5       28               58.3 to 61.7    31          59.5
+======  ===============  ==============  ==========  =========
+
+* Over these five samples the transistors' TC has a sigma of 14.5 ppm/C (all four branches pooled), and the
+  model's 5.1 ppm/C over all 20 samples of the row (5.3 ppm/C over these five).
+* The model carries the amplifier's and DAC's mismatch, each resistor's and the delta-VBE ratio's, but
+  it takes the divider taps from the unit counts and the core mirror as exact. Neither of those errors is
+  seen by the calibration, and each adds a nearly PTAT slope to the current. The model's spread is
+  therefore a lower bound on the circuit's, which stays inside the 40 ppm/C bar in these five samples
+  (sigma 14.5 ppm/C, worst branch 99.4 ppm/C).
+* The model's codes spread by 2.4 codes (sigma over 20 samples) and the circuit's by 4.2 codes over five,
+  about 1.3 mV, which agrees with the raw-offset sigma of 0.9 mV in the offset row.
+
+A slip that the fit sees, and one that it does not
+--------------------------------------------------
+
+The model bench was run at tt on two altered copies of the project, neither of them committed.
+
+* R0 of five units instead of six (scripts/gen_res_array.py, every block from its schematic, ``signoff sim
+  signoff/klarefcal.toml model --corner tt --schematic --samples 0``). The resistor run measures the shorter
+  R0, so the model follows the transistors: 11.028 uA against 11.029 uA at 27 C, and err_pct 0.46 % against
+  0.31 % for the unaltered schematic. Such a slip is caught by the output-current rows, not by the model.
+* One R1a unit strapped end to end in the drawn array (tests/faults/res_r1a_unit_short.patch, built by
+  ``make layout``, the planted fault of signoff/klarefcal.toml). The resistor run sees R1 as 79 units and
+  moves the model by 0.6 %, but the taps are 1.27 % apart, and the transistors rise by 8.0 %. err_pct reads
+  9.45 % at tt, 10.52 % at ss_cold and 9.08 % at ff_hot, so model_agreement fails at every corner.
