@@ -11,9 +11,11 @@ XF4 fix fix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 
 .ends kr_bench_core_diode
 
 * LOAD ON PG
-* What the amplifier drives in the whole circuit, behind the hold switch: C_hold as drawn in
-* kr_cal_switch (cap_mim_m3_1 30 x 30 um) and the gates of the 26 core units on pg, eight in
-* kr_core_mirror, one in its cascode bias, sixteen in kr_out_mirror and one in kr_startup's sense.
+* What the amplifier drives in the whole circuit before done, behind the hold switch: C_hold as drawn in
+* kr_cal_switch (cap_mim_m3_1 30 x 30 um), the gates of the 26 core units on pg (eight in
+* kr_core_mirror, one in its cascode bias, sixteen in kr_out_mirror and one in kr_startup's sense), and
+* kr_branch_filter with its switches closed: the sixteen units on the branch gates directly, and the
+* sixteen on the middle nodes through the two 1 MOhm sections in parallel.
 .subckt kr_bench_pg_load pgl vdd
 XCH pgl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XG1 0 pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -42,4 +44,44 @@ XG23 0 pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 p
 XG24 0 pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XG25 0 pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XG26 0 pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XG27 vdd pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XG28 vdd pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XG29 vdd pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XG30 vdd pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XG31 vdd pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XG32 vdd pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XG33 vdd pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XG34 vdd pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XG35 vdd pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XG36 vdd pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XG37 vdd pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XG38 vdd pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XG39 vdd pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XG40 vdd pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XG41 vdd pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XG42 vdd pgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRA0 pgl f0 vdd sky130_fd_pr__res_high_po w=0.35 l=1000
+XRB0 f0 pgl vdd sky130_fd_pr__res_high_po w=0.35 l=1000
+XCA0a vdd f0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCA0b vdd f0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCA0c vdd f0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCA0d vdd f0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRA1 pgl f1 vdd sky130_fd_pr__res_high_po w=0.35 l=1000
+XRB1 f1 pgl vdd sky130_fd_pr__res_high_po w=0.35 l=1000
+XCA1a vdd f1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCA1b vdd f1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCA1c vdd f1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCA1d vdd f1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRA2 pgl f2 vdd sky130_fd_pr__res_high_po w=0.35 l=1000
+XRB2 f2 pgl vdd sky130_fd_pr__res_high_po w=0.35 l=1000
+XCA2a vdd f2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCA2b vdd f2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCA2c vdd f2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCA2d vdd f2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRA3 pgl f3 vdd sky130_fd_pr__res_high_po w=0.35 l=1000
+XRB3 f3 pgl vdd sky130_fd_pr__res_high_po w=0.35 l=1000
+XCA3a vdd f3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCA3b vdd f3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCA3c vdd f3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCA3d vdd f3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends kr_bench_pg_load

@@ -12,6 +12,11 @@ RT0 trim0 0 1k
 RCAL cal 0 1k
 RCLK clk 0 1k
 
+* done high first, the locked state with the branch filters in, then low, with them shorted as
+* before and during the calibration
+VDONE dn 0 {vdd}
+RDONE dn done 1k
+
 * the blocks of klarefcal, with the amplifier output y apart from amp_out x
 XCORE_M vdd vss pg pcas a b kr_core_mirror
 XPNP a e2 vss kr_pnp_array
@@ -19,9 +24,10 @@ XRES a b e2 ma mb vss kr_res_array
 XAMP vdd vss inp inn y pg dacp dacn cal kr_amp
 XDAC vdd vss dacp dacn pg cal trim5 trim4 trim3 trim2 trim1 trim0 kr_trim_dac
 XSU vdd vss pg kr_startup
-XOUT vdd pg pcas iout0 iout1 iout2 iout3 kr_out_mirror
+XFLT vdd pg pcas done g0 g1 g2 g3 kr_branch_filter
+XOUT vdd g0 g1 g2 g3 pcas iout0 iout1 iout2 iout3 kr_out_mirror
 XCAL vdd vss pg x ma mb inp inn cal clk cmp kr_cal_switch
-XWIRE vdd vss pg pcas a b ma mb inp inn x kr_wire_load
+XWIRE vdd vss pg pcas a b ma mb inp inn x g0 g1 g2 g3 iout0 iout1 iout2 iout3 kr_wire_load
 
 * INJECTION
 VZ x y dc 0 ac 1
@@ -56,5 +62,23 @@ let ti = iz2/(1 - iz2)
 let t = (tv*ti - 1)/(2 + tv + ti)
 let amp = ac1.vy1/ac1.vd1
 wrdata loop_t real(t) imag(t) real(amp) imag(amp)
+
+alter vdone dc = 0
+alter vz ac = 1
+alter iz ac = 0
+op
+ac dec 20 10 100meg
+let vx1 = v(x)
+let vy1 = v(y)
+let vd1 = v(inp) - v(inn)
+alter vz ac = 0
+alter iz ac = 1
+ac dec 20 10 100meg
+let iz2 = i(vz)
+let tv = -ac3.vy1/ac3.vx1
+let ti = iz2/(1 - iz2)
+let t = (tv*ti - 1)/(2 + tv + ti)
+let amp = ac3.vy1/ac3.vd1
+wrdata loop_t_bypass real(t) imag(t) real(amp) imag(amp)
 .endc
 .end

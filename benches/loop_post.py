@@ -33,17 +33,22 @@ def phase_margin(freq, loop):
     return 180.0 + np.degrees(crossing_phase), unity
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = read_columns(folder / "loop_t", 8)
+def report(path, state):
+    data = read_columns(path, 8)
     freq = data[:, 0]
     loop = data[:, 1] + 1j * data[:, 3]
     amp = data[:, 5] + 1j * data[:, 7]
     margin, unity = phase_margin(freq, loop)
-    print(f"unity-gain frequency {unity / 1e3:.1f} kHz")
+    print(f"{state}: unity-gain frequency {unity / 1e3:.1f} kHz")
     print(f"pm_deg = {margin:.2f}")
     print(f"gain_db = {20 * np.log10(abs(loop[0])):.2f}")
     print(f"amp_gain_db = {20 * np.log10(abs(amp[0])):.2f}")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    report(folder / "loop_t", "locked, branch filters in")
+    report(folder / "loop_t_bypass", "before done, branch filters shorted")
 
 
 if __name__ == "__main__":

@@ -179,7 +179,7 @@ Vsg vdd pg 0.6
 Va a 0 {va}
 Vb b 0 {va}
 XCM vdd 0 pg pcas a b kr_core_mirror
-XOUT vdd pg pcas o0 o1 o2 o3 kr_out_mirror
+XOUT vdd pg pg pg pg pcas o0 o1 o2 o3 kr_out_mirror
 Vo0 o0 0 {load}
 Vo1 o1 0 {load}
 Vo2 o2 0 {load}

@@ -16,7 +16,8 @@ CODE = 32  # mid-scale; the figures hardly depend on the code, and the logic tha
 LOADS = [0.3, 1.1]  # V, the specification's two load voltages, on all four branches together
 IOUT_RANGE = (5e-6, 15e-6)  # A, the started circuit; outside it the small-signal figures are not the reference's
 ROUT_HZ = 1.0
-PSRR_HZ = [1e3, 1e6]
+PSRR_HZ = [1e3, 1e5, 1e6, 1e7]
+PSRR_BAND = (10.0, 1e8)  # Hz, where the worst is taken
 NOISE_BAND = (10.0, 1e6)  # Hz
 NOISE_HZ = [1e3, 1e6]
 
@@ -53,13 +54,13 @@ alter vl1 dc = {load}
 alter vl2 dc = {load}
 alter vl3 dc = {load}
 op
-wrdata op_{tag} i(vl0)
+wrdata op_{tag} i(vl0) v(xdut.ma) v(xdut.mb)
 alter vl0 acmag = 1
 ac lin 1 {rout_hz} {rout_hz}
 wrdata rout_{tag} real(i(vl0)) imag(i(vl0)) real(v(iout0)) imag(v(iout0))
 alter vl0 acmag = 0
 {supply_on}
-ac dec 1 {psrr_start} {psrr_stop}
+ac dec 10 {psrr_start} {psrr_stop}
 wrdata psrr_{tag} real(i(vl0)) imag(i(vl0))
 {supply_off}
 noise v(nsense) vdd dec 10 {noise_start} {noise_stop} 1
@@ -82,6 +83,9 @@ def ac_fixture(code=CODE):
                           flags=re.M)
     if count != holdcode.BRANCHES:
         raise RuntimeError(f"{count} load steps found in the fixture, expected {holdcode.BRANCHES}")
+    text, count = re.subn(r"^VHD hdone 0 0$", "VHD hdone 0 DC {vdd} AC 0", text, flags=re.M)
+    if count != 1:
+        raise RuntimeError("done hold not found in the held-code fixture")
     text, count = re.subn(r"^(VH\d h\d 0) \{vdd\}$", r"\1 DC {vdd} AC 0", text, flags=re.M)
     if count != bin(code).count("1"):
         raise RuntimeError(f"{count} held-high levels found in the fixture for code {code}")
@@ -104,8 +108,8 @@ def nodeset(vdd, temp):
 
 
 def deck(header, netlist, vdd, temp, code=CODE):
-    supplies = ["vdd"] + highs(code)
-    points = [POINT.format(load=load, tag=tag(load), rout_hz=ROUT_HZ, psrr_start=ROUT_HZ, psrr_stop=max(PSRR_HZ),
+    supplies = ["vdd", "vhd"] + highs(code)
+    points = [POINT.format(load=load, tag=tag(load), rout_hz=ROUT_HZ, psrr_start=PSRR_BAND[0], psrr_stop=PSRR_BAND[1],
                            supply_on="\n".join(f"alter {name} acmag = 1" for name in supplies),
                            supply_off="\n".join(f"alter {name} acmag = 0" for name in supplies),
                            noise_start=NOISE_BAND[0], noise_stop=NOISE_BAND[1])
@@ -212,6 +216,18 @@ def noise_figures(table, total_table, path="noise"):
     return [float(at_frequency(freqs, density, freq)) for freq in NOISE_HZ], total
 
 
+def worst_psrr_db(freqs, currents, iout):
+    """The largest supply sensitivity over PSRR_BAND, in dB, and its frequency; the table must span the band."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or len(freqs) < 2 or np.any(np.diff(freqs) <= 0):
+        raise RuntimeError("supply-rejection frequencies must rise")
+    if not (np.isclose(freqs[0], PSRR_BAND[0], rtol=1e-6) and np.isclose(freqs[-1], PSRR_BAND[1], rtol=1e-6)):
+        raise RuntimeError(f"the supply-rejection table spans {freqs[0]:g} to {freqs[-1]:g} Hz, not the band")
+    values = [psrr_db(current, iout) for current in currents]
+    index = int(np.argmax(values))
+    return values[index], float(freqs[index])
+
+
 def figures(folder, load):
     """All figures of one load voltage from the files that the deck wrote in folder."""
     def read(name):
@@ -226,8 +242,18 @@ def figures(folder, load):
     psrr = read("psrr")
     rejection = [psrr_db(at_frequency(column(psrr, "frequency"), phasor(psrr, "i(vl0)"), freq), iout)
                  for freq in PSRR_HZ]
+    worst = worst_psrr_db(column(psrr, "frequency"), phasor(psrr, "i(vl0)"), iout)
     densities, total = noise_figures(read("noise"), read("noise_total"), f"noise_{tag(load)}")
-    return {"iout": iout, "rout": ohms, "psrr": rejection, "density": densities, "total": total}
+    return {"iout": iout, "rout": ohms, "psrr": rejection, "psrr_worst": worst, "density": densities,
+            "total": total}
+
+
+def frequency_name(freq):
+    """1k, 100k, 1m, 10m: the suffix of a figure's name."""
+    for scale, suffix in ((1e6, "m"), (1e3, "k"), (1.0, "")):
+        if freq >= scale:
+            return f"{freq / scale:g}{suffix}"
+    raise ValueError(f"frequency {freq} Hz below 1 Hz")
 
 
 def report(results):
@@ -236,8 +262,11 @@ def report(results):
     for load, result in results:
         lines.append(f"branch 0 into {load:g} V: iout0 {result['iout'] * 1e6:.5f} uA")
         lines.append(f"rout_mohm = {result['rout'] * 1e-6:.4g}")
-        lines.append(f"psrr_db_1k = {result['psrr'][0]:.2f}")
-        lines.append(f"psrr_db_1m = {result['psrr'][1]:.2f}")
+        for freq, value in zip(PSRR_HZ, result["psrr"]):
+            lines.append(f"psrr_db_{frequency_name(freq)} = {value:.2f}")
+        worst, at = result["psrr_worst"]
+        lines.append(f"worst supply rejection at {at:.4g} Hz")
+        lines.append(f"psrr_db_worst = {worst:.2f}")
         lines.append(f"inoise_na_rthz_1k = {result['density'][0] * 1e9:.4g}")
         lines.append(f"inoise_na_rthz_1m = {result['density'][1] * 1e9:.4g}")
         # .noise estimate: small-signal noise of the held-code op, 10 Hz to 1 MHz

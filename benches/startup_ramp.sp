@@ -9,7 +9,7 @@ RDD vdd_src vdd 2
 VSS vss 0 0
 
 * LOGIC LEVELS
-* trim and cal from logic-level sources through 1 kOhm; clk idle low
+* trim, cal and done from logic-level sources through 1 kOhm; clk idle low
 .param b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
 VT5 t5s 0 PWL(0 0 {ramp_us*1u} {b5*vdd})
 VT4 t4s 0 PWL(0 0 {ramp_us*1u} {b4*vdd})
@@ -24,6 +24,7 @@ RT2 t2s trim2 1k
 RT1 t1s trim1 1k
 RT0 t0s trim0 1k
 RCAL cal 0 1k
+RDONE done 0 1k
 RCLK clk 0 1k
 
 * LOADS
@@ -41,7 +42,7 @@ CL1 iout1 0 1p
 CL2 iout2 0 1p
 CL3 iout3 0 1p
 
-XDUT vdd vss iout0 iout1 iout2 iout3 trim5 trim4 trim3 trim2 trim1 trim0 cal clk cmp klarefcal
+XDUT vdd vss iout0 iout1 iout2 iout3 trim5 trim4 trim3 trim2 trim1 trim0 cal clk cmp done klarefcal
 
 * RUN LENGTH
 * A control section cannot read a .param, so the ramp's end and the stop time reach it through .csparam.

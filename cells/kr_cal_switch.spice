@@ -1,7 +1,10 @@
 .subckt kr_cal_switch vdd vss pg amp_out ma mb inp inn cal clk cmp
 * CONTROL
 XIC1 calb cal vdd vss kr_cs_inv
-XIK1 clkb clk vdd vss kr_cs_inv
+
+* The latch is clocked only while cal is high, so the block is quiet after done
+XIK1 clkb clk cal vdd vss kr_cs_nand
+XIK2 clkg clkb vdd vss kr_cs_inv
 
 * HOLD
 * C_hold and the unit gates on pg keep pg while the amplifier is a comparator. pg moves 0.3 to 0.9 mV
@@ -34,14 +37,14 @@ XIR2 rdd rdb vdd vss kr_cs_inv
 
 * LATCH
 * Master-slave flip-flop on the falling edge, so cmp is settled at the logic's rising edge
-XTM1 rdb m1 clk clkb vdd vss kr_cs_tg $ master open while clk is high
+XTM1 rdb m1 clkg clkb vdd vss kr_cs_tg $ master open while clk is high
 XIM1 m2 m1 vdd vss kr_cs_inv
 XIM2 m3 m2 vdd vss kr_cs_inv
-XTM2 m3 m1 clkb clk vdd vss kr_cs_tg
-XTS1 m2 s1 clkb clk vdd vss kr_cs_tg $ slave open while clk is low
+XTM2 m3 m1 clkb clkg vdd vss kr_cs_tg
+XTS1 m2 s1 clkb clkg vdd vss kr_cs_tg $ slave open while clk is low
 XIS1 s2 s1 vdd vss kr_cs_inv
 XIS2 s3 s2 vdd vss kr_cs_inv
-XTS2 s3 s1 clk clkb vdd vss kr_cs_tg
+XTS2 s3 s1 clkg clkb vdd vss kr_cs_tg
 XIO1 cmpb s2 vdd vss kr_cs_inv
 XIO2 cmp cmpb vdd vss kr_cs_inv
 .ends kr_cal_switch
@@ -55,3 +58,10 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=
 XN x en y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, it only passes a logic level to a gate
 XP x enb y vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, as XN
 .ends kr_cs_tg
+
+.subckt kr_cs_nand y a b vdd vss
+XNA y a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the inverter's NMOS, two in series
+XNB n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the inverter's PMOS
+XPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends kr_cs_nand

@@ -112,12 +112,12 @@ def test_a_block_removed_from_the_top_level(copies):
 
 @pytest.mark.parametrize("which, old, new", [
     ("loop", "XRES a b e2 ma mb vss", "XRES a b e2 mb ma vss"),
-    ("top", "XOUT vdd pg pcas iout0", "XOUT vdd pg pg iout0"),
+    ("top", "XOUT vdd g0 g1 g2 g3 pcas iout0", "XOUT vdd g0 g1 g2 g3 pg iout0"),
     ("loop", "XCAL vdd vss pg x ma mb inp inn cal clk cmp kr_cal_switch",
      "XCAL vdd vss pg y ma mb inp inn cal clk cmp kr_cal_switch"),
     ("loop", "XAMP vdd vss inp inn y", "XAMP vdd vss inp inn x"),
-    ("top", "XWIRE vdd vss pg pcas a b ma mb inp inn amp_out kr_wire_load",
-     "XWIRE vdd vss pg pcas a b ma mb inp inn amp_out kr_out_mirror"),
+    ("top", "XWIRE vdd vss pg pcas a b ma mb inp inn amp_out g0 g1 g2 g3 iout0 iout1 iout2 iout3 kr_wire_load",
+     "XWIRE vdd vss pg pcas a b ma mb inp inn amp_out g0 g1 g2 g3 iout0 iout1 iout2 iout3 kr_out_mirror"),
 ])
 def test_a_block_rewired_in_one_file(copies, which, old, new):
     top, loop = copies

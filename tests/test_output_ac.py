@@ -84,7 +84,8 @@ def test_figures_of_the_known_answer_files():
     result = output_ac.figures(CASES, 0.3)
     assert result["iout"] == pytest.approx(10e-6, rel=1e-9)
     assert result["rout"] == pytest.approx(100e6, rel=1e-6)
-    assert result["psrr"] == pytest.approx([20 * math.log10(5e-3), 0.0], abs=1e-6)
+    assert result["psrr"] == pytest.approx([20 * math.log10(5e-3), 20 * math.log10(0.5), 0.0, -40.0], abs=1e-6)
+    assert result["psrr_worst"] == pytest.approx((0.0, 1e6), abs=1e-6)
     assert result["density"] == pytest.approx([10e-12 * math.sqrt(2), 10e-12 * math.sqrt(1.001)], rel=1e-6)
     exact = 10e-12 * math.sqrt(1e6 - 10 + 1e3 * math.log(1e5))
     assert result["total"] == pytest.approx(exact, rel=1e-3)
@@ -98,6 +99,8 @@ def test_report_prints_each_load_and_the_smallest_rout():
     assert [value for name, value in figures if name == "rout_mohm"] == ["100", "40"]
     assert ["rout_min_mohm", "40"] in figures
     assert ["psrr_db_1k", "-46.02"] in figures
+    assert ["psrr_db_100k", "-6.02"] in figures and float(dict(figures)["psrr_db_1m"]) == pytest.approx(0, abs=1e-6)
+    assert ["psrr_db_10m", "-40.00"] in figures and float(dict(figures)["psrr_db_worst"]) == pytest.approx(0, abs=1e-6)
     assert ["inoise_na_rthz_1k", "0.01414"] in figures
     assert all(re.fullmatch(r"[a-z0-9_]+", name) and math.isfinite(float(value)) for name, value in figures)
 
@@ -106,6 +109,29 @@ def test_report_refuses_a_figure_that_is_not_finite():
     result = dict(output_ac.figures(CASES, 0.3), total=float("nan"))
     with pytest.raises(RuntimeError, match="not finite"):
         output_ac.report([(0.3, result)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_rejection_is_found_first_and_last(order):
+    freqs = 10.0 ** np.arange(1, 9)
+    currents = np.full(8, 1e-8)
+    currents[0 if order == 1 else -1] = 2e-6
+    currents[3] = 1e-6
+    worst, at = output_ac.worst_psrr_db(freqs, currents, 10e-6)
+    assert worst == pytest.approx(20 * math.log10(0.2), abs=1e-9)
+    assert at == (10.0 if order == 1 else 1e8)
+
+
+def test_the_worst_needs_the_whole_band():
+    freqs = 10.0 ** np.arange(1, 8)
+    with pytest.raises(RuntimeError, match="not the band"):
+        output_ac.worst_psrr_db(freqs, np.full(7, 1e-8), 10e-6)
+    with pytest.raises(RuntimeError, match="must rise"):
+        output_ac.worst_psrr_db(freqs[::-1], np.full(7, 1e-8), 10e-6)
+
+
+def test_frequency_names():
+    assert [output_ac.frequency_name(freq) for freq in output_ac.PSRR_HZ] == ["1k", "100k", "1m", "10m"]
 
 
 @pytest.mark.parametrize("name, old, new, error", [
@@ -151,6 +177,7 @@ def test_the_deck_drives_dc_sources_with_an_ac_term():
     assert "VDD vdd_src 0 DC {vdd} AC 0" in sources
     assert [line for line in sources if line.startswith("VL")] == [f"VL{b} lo{b} 0 DC 0.3 AC 0" for b in range(4)]
     assert "VH5 h5 0 DC {vdd} AC 0" in sources and "VH4 h4 0 0" in sources
+    assert "VHD hdone 0 DC {vdd} AC 0" in text and text.count("alter vhd acmag = 1") == 2
     assert not any("PWL" in line for line in sources)
     assert not re.search(r"^X\S+ .* kr_cal_sar_cosim$", text, flags=re.M)  # the logic is defined, not placed
     assert text.count("alter vh5 acmag = 1") == 2 and text.count("alter vdd acmag = 1") == 2

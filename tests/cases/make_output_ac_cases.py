@@ -25,7 +25,7 @@ def write(name, columns):
 
 
 HERE.mkdir(exist_ok=True)
-write("op_0v3", {"vdd_src": 1.8, "i(vl0)": IOUT})
+write("op_0v3", {"vdd_src": 1.8, "i(vl0)": IOUT, "v(xdut.ma)": 0.4512, "v(xdut.mb)": 0.4513})
 
 # 1 V AC on the load source: i(vl0) = -1 / (RLOAD + Z) and v(iout0) = Z / (RLOAD + Z), Z = ROUT || CLOAD
 freq = 1.0
@@ -34,11 +34,14 @@ current, voltage = -1 / (RLOAD + z), z / (RLOAD + z)
 write("rout_0v3", {"frequency": freq, "real(i(vl0))": current.real, "imag(i(vl0))": current.imag,
                    "real(v(iout0))": voltage.real, "imag(v(iout0))": voltage.imag})
 
-# 1 V AC on the supply: 5e-8 A at 1 kHz (-46.02 dB of IOUT) and 1e-5 A at 1 MHz (0 dB)
-freqs = 10.0 ** np.arange(7)
-psrr = np.full(7, 1e-9 + 0j)
-psrr[3] = 3e-8 + 4e-8j
-psrr[6] = 6e-6 - 8e-6j
+# 1 V AC on the supply, one point a decade from 10 Hz to 100 MHz: 5e-8 A at 1 kHz (-46.02 dB of IOUT), 5e-6 A at
+# 100 kHz (-6.02 dB), 1e-5 A at 1 MHz (0 dB, the worst) and 1e-7 A at 10 MHz (-40 dB)
+freqs = 10.0 ** np.arange(1, 9)
+psrr = np.full(8, 1e-9 + 0j)
+psrr[2] = 3e-8 + 4e-8j
+psrr[4] = 3e-6 + 4e-6j
+psrr[5] = 6e-6 - 8e-6j
+psrr[6] = -1e-7
 write("psrr_0v3", {"frequency": freqs, "real(i(vl0))": psrr.real, "imag(i(vl0))": psrr.imag})
 
 # white plus 1/f, 10 points a decade from 10 Hz to 1 MHz; the total is the exact integral
