@@ -104,7 +104,7 @@ crossings-sweep: logic layout
 	for config in klarefcal_crossings kr_amp kr_core_mirror kr_trim_dac kr_pnp_array kr_res_array; do \
 	  python3 scripts/corner_grid.py signoff/$$config.toml $(GRID)/$$config.toml > /dev/null || exit 1; \
 	done
-	signoff sim $(GRID)/klarefcal_crossings.toml loop refcal line startup -j 6
+	signoff sim $(GRID)/klarefcal_crossings.toml loop refcal line startup output_ac -j 6
 	signoff sim $(GRID)/klarefcal_crossings.toml startup_ramp --at ramp_us=1,1000 -j 6
 	signoff sim $(GRID)/kr_amp.toml gain -j 6
 	signoff sim $(GRID)/kr_core_mirror.toml mirror -j 6

@@ -244,3 +244,44 @@ Offset gain to first order
    VT/(Iptat R), about 3.7 %, to each path. With that term the end codes agree within 0.13 and 0.31 % at tt.
    The largest error left is 0.68 % at ff_hot for code 111111, a 17 % change that a first-order term
    cannot follow exactly.
+
+Output branches
+---------------
+
+One filter section is not enough
+   The first branch filter was one 2 MOhm res_high_po from pg to each branch's gate with four gate
+   capacitors, about 3.8 pF with the branch's own units. output_ac gave -18 dB at 1 MHz at tt, because pg
+   still departs from vdd by about 0.44 of the ripple there. Two 1 MOhm sections, each with four units to
+   vdd, give the same resistor noise and a second-order roll-off, -34 dB at tt.
+
+The cascode bias copies pg
+   With the two sections in place, ff_hot stayed at -26 dB at 1 MHz, and a larger resistor or more
+   capacitance did not move it. pcas departed from vdd by 0.33 of the ripple. The cascode bias takes its
+   current from pg through XMB1, so the ripple that pg does not follow reaches XMB4's sink, and pcas sits on
+   the 0.44 MOhm of RB. The units' drains follow pcas, and at ff_hot the units are close to the edge of
+   saturation. Twelve units from pcas to vdd, about 8 pF, give -40 dB at ff_hot (schematic of the output
+   side, ``signoff sim signoff/klarefcal.toml output_ac``).
+
+The rejection depends on the gate routes
+   The estimated route of each branch gate carries 15 fF to vss in kr_wire_load. That capacitance lets the
+   gate lag vdd, while the two sections' residual makes it lead, and the two partly cancel at 1 MHz. With
+   the route capacitance removed, tt read -30 dB instead of -34 dB. The drawn macro must be judged on its
+   own extraction, and the route to vss kept small against the 3.8 pF on each gate.
+
+Output stack at 1.62 V and 125 C into 1.1 V
+   At the crossing ff_hot_low_lowres the branch carries 11.5 uA and the output at 1.1 V leaves 0.51 V for
+   the unit and its cascode. The unit took 0.36 V against a saturation voltage of 0.34 V and the cascode
+   0.15 V against 0.20 V, so the cascode was in triode, the output resistance fell to 0.88 MOhm and the
+   rejection was -19.7 dB at 1 kHz and -19.96 dB at 1 MHz, just outside the -20 dB row. Three changes
+   were tried at that crossing and none is kept:
+
+   * A cascode of w=40 (two w=20 fingers) gave -21.2 dB, but the output cascode then differs from the
+     core's, the two drift apart with the supply through their drain-induced shift, and line regulation
+     rose from 0.02 to 0.18 %/V at tt and 0.40 %/V at ff_hot. w=30 gave 0.13 and 0.29 %/V.
+   * Wider cascodes (w=60 and 80) gave -20.7 and -19.4 dB, because their larger drain junctions tie the
+     output to the n-well at vdd.
+   * A 0.5 pF MIM capacitor from each unit's drain to vdd gave -17.8 dB, because it holds the drain to vdd
+     while the cascode in triode passes the supply's move on to the output.
+
+   The cure is a lower saturation voltage for the unit, which needs a wider unit in the core as well as in
+   the output, so it waits for a redraw of the core. The row stays open in signoff/pending.
