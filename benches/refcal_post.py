@@ -26,6 +26,27 @@ def first_rise(time, values, level):
     return float(time[above[0]])
 
 
+def hold_moves(time, cal, pg, vdd):
+    """Largest move of pg in each calibration interval, from its value just before cal rises."""
+    high = cal > vdd / 2
+    rises = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    falls = np.nonzero(high[:-1] & ~high[1:])[0] + 1
+    if high[0] or rises.size == 0:
+        raise ValueError("no calibration interval that starts inside the run")
+    if falls.size != rises.size or np.any(falls <= rises):
+        raise ValueError("a calibration interval does not end inside the run")
+
+    moves = []
+    for rise, fall in zip(rises, falls):
+        # The reference is taken before cal leaves its low level, so the kick of the rising edge counts.
+        low = np.nonzero(cal[:rise] < 0.1 * vdd)[0]
+        if low.size == 0:
+            raise ValueError(f"cal is never low before {time[rise]:g} s")
+        before = pg[low[-1]]
+        moves.append(float(np.abs(pg[low[-1]:fall] - before).max()))
+    return moves
+
+
 def analyse(path, vdd):
     data = read_columns(path, 2 * len(NAMES))
     time = data[:, 0]
@@ -49,17 +70,7 @@ def analyse(path, vdd):
     results["code"] = int("".join("1" if b else "0" for b in bits), 2)
 
     # HOLD DROOP
-    cal = wave["cal"] > vdd / 2
-    edges = np.nonzero(np.diff(cal.astype(int)))[0]
-    droops = []
-    for start, stop in zip(edges[0::2], edges[1::2]):
-        hold = (time > time[start] + 1e-6) & (time <= time[stop])
-        if hold.sum() > 1:
-            held = wave["pg"][hold]
-            droops.append(abs(held[-1] - held[0]) * 1e3)
-    if not droops:
-        raise ValueError("no calibration interval found")
-    results["pg_droop_mv"] = max(droops)
+    results["pg_droop_mv"] = max(hold_moves(time, wave["cal"], wave["pg"], vdd)) * 1e3
     return results
 
 

@@ -147,7 +147,8 @@ def test_refcal_figures_from_a_known_run(tmp_path):
     assert results["idd_ua"] == pytest.approx(20.0)
     assert results["lock_us"] == pytest.approx(80.0, abs=0.02)
     assert results["code"] == 0b101110
-    assert results["pg_droop_mv"] == pytest.approx(1e3 * 1e-3 * (26e-6 - 1e-6) / 26e-6, rel=0.02)
+    # pg is back at 1.1 V before the second interval, which then opens 1.5 mV lower and ends 2 mV lower
+    assert results["pg_droop_mv"] == pytest.approx((79.5e-6 - 26.5e-6) / 26e-6, rel=0.02)
 
 
 def test_refcal_lock_waits_for_the_later_of_done_and_settling(tmp_path):
