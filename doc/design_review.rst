@@ -73,8 +73,9 @@ name, and the plan for corners, layout and the model was read again, which added
      - high
      - The DAC current and the pair's gm both follow the core current, so the referred step moves only
        0.7 to 1.6 % for a 10 % change of core current, and the DAC bias diode holds it flat to +-3 to
-       6 % over temperature. Measured on the whole circuit, a trimmed offset adds 9 to 14 ppm/C per mV, and the worst case,
-       -7.3 mV raw at ff_hot, reaches 138 ppm/C on the schematic. The case is kept as a row of our own.
+       6 % over temperature. On the first cut's schematic a trimmed offset added 9 to 14 ppm/C per mV.
+       With the core extracted, shifts of -8.5 and +8.5 mV give 67.1 to 105.7 ppm/C, worst at ff_hot
+       with -7.3 mV raw. The case is kept as a row of our own.
      - rec_tc_offset (row tc_planted_offset, threshold shifts of -8.5 and +8.5 mV planted in the bench at
        every corner), ``make tc-planted-offset``
    * - The first search runs on a core that still carries the raw offset, so its current and the DAC

@@ -88,8 +88,8 @@ Two targets of the plan are not met as written, and the runs below show that nei
 Resistor share of the output spread
 -----------------------------------
 
-This section and the next were run on the first cut (w=10 l=4 mirror units, taps at VBE/2, schematic
-only) and have not been repeated on the current circuit.
+This section and the seven-shift table of the next were run on the first cut (w=10 l=4 mirror units,
+taps at VBE/2, schematic only) and have not been repeated on the current circuit.
 
 ``make refcal-res-mismatch`` runs refcal at tt with 20 fixed-seed mismatch samples, then the rec_refcal_res
 testbench on the same seeds, and prints iout0 for every sample of both runs with their sigma over mean.
@@ -125,10 +125,10 @@ difference (RSS)    MOS, PNP and MIM     1.216 %
 Temperature coefficient with planted offsets
 --------------------------------------------
 
-``make tc-planted-offset`` runs the rec_tc_offset command bench at tt, ss_cold and ff_hot for seven planted
-offsets. Like the tc bench, it calibrates at 27 C with the logic, holds the code, and settles one transient
-at each temperature from -25 to 125 C in 5 C steps. At ss_cold and ff_hot the process, supply and resistor
-corner apply to both steps, and the calibration is still made at 27 C.
+The rec_tc_offset command bench plants an input offset, and like the tc bench it calibrates at 27 C with
+the logic, holds the code, and settles one transient at each temperature from -25 to 125 C in 5 C steps. At
+ss_cold and ff_hot the process, supply and resistor corner apply to both steps, and the calibration is still
+made at 27 C. ``make tc-planted-offset`` runs it at the three corners for seven planted offsets.
 
 The offset is planted as a threshold shift of the amplifier's input device XM1 (on inp). The BSIM4 device
 inside the kit's pfet_01v8_lvt subcircuit has an instance parameter delvto, which already holds the corner's
@@ -146,6 +146,27 @@ A shift of +1 mV on XM1 gives about -0.88 mV of raw offset (V(ma) - V(mb) with t
 search). Shifts of 2.8, 5.6 and 8.5 mV of either sign therefore give raw offsets near 2.5, 5 and 7.5 mV.
 Code, raw offset and residual are read from the calibration transient. The four branches gave the same box
 TC to the printed digit in every run, so one value is listed. Residuals are in mV.
+
+On the current circuit, with the core extracted, the two shifts of the tc_planted_offset row were run by
+``signoff sim signoff/klarefcal.toml rec_tc_offset --corner tt,ss_cold,ff_hot --at plant_mv=-8.5,8.5 -j 2``:
+
+=======  =========  =======  ====  ========  =========
+Corner   Shift mV   Raw mV   Code  Residual  TC ppm/C
+=======  =========  =======  ====  ========  =========
+tt       -8.5       +7.58    56    0.12      80.9
+tt       +8.5       -7.36    9     0.03      83.7
+ss_cold  -8.5       +7.69    62    0.11      68.8
+ss_cold  +8.5       -7.43    4     0.18      67.1
+ff_hot   -8.5       +7.46    51    0.11      86.3
+ff_hot   +8.5       -7.29    13    0.22      105.7
+=======  =========  =======  ====  ========  =========
+
+* The box TC is 67.1 to 105.7 ppm/C against the specification's 150 ppm/C, worst at ff_hot with a raw
+  offset of -7.3 mV.
+* Every residual is at most 0.22 mV.
+
+The table below is older. ``make tc-planted-offset`` ran all seven shifts on the first cut, on the
+schematic, and its figures are kept for the slope per mV of offset, which has not been measured again.
 
 =======  =========  =======  ====  ========  =========
 Corner   Shift mV   Raw mV   Code  Residual  TC ppm/C
@@ -173,9 +194,8 @@ ff_hot   +5.6       -4.81    20    0.09      104.2
 ff_hot   +8.5       -7.30    13    0.15      138.0
 =======  =========  =======  ====  ========  =========
 
-* No planted offset breaks the specification's 150 ppm/C row on the schematic. The worst case is
-  138.0 ppm/C at ff_hot with a raw offset of -7.3 mV, which leaves 12 ppm/C for extraction against the
-  20 ppm/C in the budget. With offsets up to 5 mV the worst case is 104 ppm/C.
+* On the first cut no planted offset broke the specification's 150 ppm/C row. Its worst case was
+  138.0 ppm/C at ff_hot with a raw offset of -7.3 mV, and with offsets up to 5 mV it was 104 ppm/C.
 * Every residual stayed below 0.18 mV, so the search itself is not disturbed by offsets up to 7.7 mV.
 * Every planted offset of 2.4 mV or more at tt exceeds the 60 ppm/C stretch row (65 to 118 ppm/C). That
   row is judged without an offset.
