@@ -22,7 +22,7 @@ XMC2b b pcas s2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 XMB1 nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one unit, 2.5 uA
 XMB2a nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for XMB1's 2.5 uA, two units of XMB4's size so the ratio is exactly 2
 XMB2b nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB3a pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the cascode's fingers, at its density
+XMB3a pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the cascode's fingers at an eighth of its current density (1.27 against 10 uA in the same width at tt)
 XMB3b pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRB1 pd rb1 vss sky130_fd_pr__res_high_po w=0.35 l=37.5 $ twelve straight 37.5 um segments, 0.55 V at 1.25 uA leaves M1 about 0.3 V of drain swing
 XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=37.5

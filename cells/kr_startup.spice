@@ -11,7 +11,7 @@ XRS vs vss vss sky130_fd_pr__res_high_po w=0.35 l=330 $ threshold over RS sets t
 XMN msg vs vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense, threshold near 0.5 V
 
 * weak pull-up on MS's gate
-XMU msg vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tens of nA, so XMN wins easily
+XMU msg vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.55 uA at tt, which XMN must sink before MS releases
 
 * HYSTERESIS
 * Once released, an extra quarter unit flows into RS and holds XMN on. msg itself is too soft a signal

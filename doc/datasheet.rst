@@ -58,8 +58,8 @@ Operation
 
 The core starts on the supply ramp through its start-up device, which releases at 6.7 uA at tt (67 % of
 that corner's output), 6.6 uA at ss_cold (75 %) and 6.2 uA at ff_hot (54 %), and returns about 20 % lower
-(schematic, ``make startup-release``). Start-up holds at ramps of 1 us, 10 us and 1 ms and at every trim
-code that the logic can present during the ramp. After reset is
+(schematic, ``make startup-release``). Start-up was run at codes 000000, 100000 and 111111 on ramps of
+1 us, 10 us and 1 ms, and the core settled in every case (startup and startup_ramp). After reset is
 released the logic waits for the core, opens the amplifier with cal, and searches the six trim bits at four
 clocks a bit. It then closes the loop so that the core re-locks at the new code, and searches the three low
 bits again around the first result. The code is held from done until the next reset. In the whole-circuit

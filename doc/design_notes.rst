@@ -156,8 +156,9 @@ DC sweeps of the closed loop
 
 Amplifier benches loaded pg with the wrong C_hold
    The four amplifier and DAC benches each carried their own copy of the pg load, with a 45 x 45 um
-   C_hold (about 4 pF) and 24 unit gates, while kr_cal_switch draws 40 x 40 um and 26 units sit on pg.
-   The load is now one include, benches/amp_load.spice, that matches the circuit. Rerun by
+   C_hold (about 4 pF) and 24 unit gates, while kr_cal_switch then drew 40 x 40 um and 26 units sat on
+   pg. The load is now one include, benches/amp_load.spice, that follows the circuit, and it carries the
+   30 x 30 um C_hold of the current kr_cal_switch. Rerun by
    ``make amp-char``, the phase margin rose by 0.7 to 1.7 degrees and the comparator shift at ff_hot
    moved by 2 uV; step, range, DNL and raw offset did not change in the printed digits.
 
