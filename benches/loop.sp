@@ -37,9 +37,9 @@ RL1 iout1 lo1 1k
 RL2 iout2 lo2 1k
 RL3 iout3 lo3 1k
 
-* every node of the loop seeded near its solution: with pg, a and b alone the operating point at ss_cold
-* needed ngspice's transient fallback
-.nodeset v(pg)={vdd-0.8} v(a)=0.8 v(b)=0.8 v(ma)=0.48 v(mb)=0.48 v(x)={vdd-0.8} v(inp)=0.48 v(inn)=0.48
+* every node of the loop seeded near its solution. pg sits 0.53 to 0.95 V below vdd over the corners, and
+* a seed at vdd-0.8 or vdd-0.9 sent sf, -25 C, 1.62 V to ngspice's transient fallback
+.nodeset v(pg)={vdd-1} v(a)=0.8 v(b)=0.8 v(ma)=0.48 v(mb)=0.48 v(x)={vdd-1} v(inp)=0.48 v(inn)=0.48
 .control
 op
 print v(pg) v(a) v(b) v(ma) v(mb) v(x) i(vl0)
