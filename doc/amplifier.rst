@@ -45,7 +45,22 @@ Compensation is Cc = 4.6 pF (four cap_mim_m3_1 units of 24 x 24 um) in series wi
 of res_high_po. A transmission gate on the output side opens the branch while cal is high, so the open
 branch hangs on dacp alone. A lone PMOS there is off wherever pg sits below its threshold (sf, -25 C,
 1.62 V), which leaves the loop uncompensated. The normal-mode load is the hold switch, 1.8 pF of C_hold
-and the gates of 26 core units, about 10 pF in all, and the loop's feedback factor is 0.6.
+and 15.0 pF of gates on pg at tt, about 17 pF in all, and the loop's feedback factor is 0.6. The figures
+below, in pF, are the gate and overlap capacitances that ngspice reports at the operating point of the
+loop bench's netlist, every block from its schematic.
+
+==============  ============================================  =======  =======  =======
+Block           On pg                                         tt       ss_cold  ff_hot
+==============  ============================================  =======  =======  =======
+kr_core_mirror  M1, M2 and XMB1, nine units                   3.76     3.54     3.90
+kr_out_mirror   sixteen units                                 6.69     6.30     6.93
+kr_amp          tail, eight load units, XMB1 and XMRP         3.87     3.56     4.10
+kr_trim_dac     reference XMR                                 0.09     0.09     0.09
+kr_startup      sense copy XMP and hysteresis copy XMH1       0.52     0.49     0.54
+kr_cal_switch   sign reader's copy XRP                        0.11     0.10     0.11
+kr_cal_switch   C_hold                                        1.82     2.04     1.61
+all             with the hold switch, MS and the wire load    16.93    16.19    17.34
+==============  ============================================  =======  =======  =======
 
 The amplifier and the DAC draw 8.7 to 9.0 uA together (amp_open, extracted).
 
@@ -102,7 +117,9 @@ Testbenches
 
 Every bench biases the blocks from a diode of four core units carrying 10 uA, feeds the inputs through
 30 kOhm at 0.43 V, and loads the output with the hold switch, C_hold as drawn (30 x 30 um) and the gates
-of the 26 core units on pg (benches/amp_load.spice).
+of the 26 core units on pg outside kr_amp and kr_trim_dac (benches/amp_load.spice). Because the benches
+bias kr_amp from the fixture, the gates of its own bias devices, of the DAC reference, of the sign
+reader's copy and of the start-up's hysteresis copy, 4.2 pF at tt, are not on its output there.
 
 ============  ==================================================================================
 Bench         Runs and prints

@@ -56,15 +56,21 @@ done         output     high once the code is final, until the next reset
 Operation
 ---------
 
-The core starts on the supply ramp through its start-up device, which releases at 6.7 uA at tt (67 % of
-that corner's output), 6.6 uA at ss_cold (75 %) and 6.2 uA at ff_hot (54 %), and returns about 20 % lower
-(schematic, ``make startup-release``). Start-up was run at codes 000000, 100000 and 111111 on ramps of
-1 us, 10 us and 1 ms, and the core settled in every case (startup and startup_ramp). After reset is
-released the logic waits for the core, opens the amplifier with cal, and searches the six trim bits at four
-clocks a bit. It then closes the loop so that the core re-locks at the new code, and searches the three low
-bits again around the first result. The code is held from done until the next reset. In the whole-circuit
-bench, with a 10 us ramp and reset released at 11 us, the current is within 1 % of its final value 80.5 us
-after the ramp starts.
+The core starts on the supply ramp through its start-up device, which releases at 6.68 uA at tt (67 % of
+that corner's output), 6.63 uA at ss_cold (75 %) and 6.20 uA at ff_hot (54 %), and returns about 21 % lower
+(schematic, ``make startup-release``). Start-up was run at codes 000000, 100000 and 111111 on ramps of 1 us,
+10 us and 1 ms at the three corners, and the core settled in every case (startup and startup_ramp). After
+reset is released the logic waits for the core, opens the amplifier with cal, and searches the six trim bits
+at four clocks a bit. It then closes the loop so that the core re-locks at the new code, and searches the
+three low bits again around the first result. The code is held from done until the next reset.
+
+The lock time in the table below is set by the whole-circuit bench (refcal) and the logic rather than by
+the core. The bench ramps the supply over 10 us and releases rst_n at 11 us, and done rises at the 70th
+clock edge after that, 80.5 us after the ramp starts at every corner. The core is within 1 % of its
+current before calibration 13.0 to 13.2 us after the ramp starts. The current leaves that band during the
+searches, while pg is held on C_hold and as the loop closes again when cal falls, and it is within 1 % of
+its final value again 79.8 to 80.5 us after the ramp starts (``signoff sim signoff/klarefcal.toml refcal
+--corner tt,ss_cold,ff_hot``, core extracted).
 
 Calibration timing, in rising clk edges after rst_n is released:
 

@@ -70,13 +70,14 @@ Start-up hysteresis lost at ff_hot
    The startup_release bench found the return point at ff_hot within 0.04 uA of the release (4.72 against
    4.75 uA). The hysteresis switch took its gate from msg, which XMN and the long pull-up move only
    slowly, so the extra quarter unit was fully on at both crossings. Moving the switch to vdd did not
-   help. Two inverters now square msg up for the switch, and the return falls about 22 % below the release
-   at every corner: release 6.59, 6.58 and 6.05 uA, return 5.13, 5.15 and 4.74 uA at tt, ss_cold and
-   ff_hot (schematic, ``make startup-release``). Against each corner's output current the release is 66, 75 and 53 %.
+   help. Two inverters now square msg up for the switch, and the return falls about 21 % below the release
+   at every corner: release 6.68, 6.63 and 6.20 uA, return 5.25, 5.26 and 4.89 uA at tt, ss_cold and
+   ff_hot (schematic, ``make startup-release``). Against each corner's output current in refcal the
+   release is 67, 75 and 54 %.
 
 Start-up held on a 1 us ramp at code 000000
    With a 1 us supply ramp at ss_cold and code 000000 the core stayed at 4.66 uA with the taps 14.3 mV
-   apart until the end of the run, below the start-up's return point (5.15 uA at ss_cold), with MS's gate
+   apart until the end of the run, below the start-up's return point at ss_cold, with MS's gate
    wandering. Code 000000 pulls the regulated current down by the whole trim range, and with the taps at
    VBE/2 an input offset appears twice over on V(a) - V(b). Raising the taps to 0.6 VBE alone let the
    same case regulate at 7.33 uA within 56 us, and with the w=10 l=8 mirror unit it settles within 7 us.
@@ -112,11 +113,28 @@ Crowbar current in the sign reader
    rd is now held low while cal is low, and the spread is 38.1 to 39.6 uA.
 
 Code steps kick pg during the hold
-   At ff_hot pg moves by up to 4 mV on C_hold when the trial code changes, through the DAC's gates, which sit
-   on pg, and by 2.4 mV when cal rises. The largest move within one calibration interval is printed by
-   refcal as pg_droop_mv (0.3 mV at tt, 1.3 mV at ff_hot, up to 2.8 mV over the 20 samples at tt). The
-   fine second search runs at the re-locked pg and absorbs most of it, but it exceeds the 1 mV of the plan's
-   droop budget and stays open in signoff/pending.
+   pg moves on C_hold when the trial code changes, through the DAC's gates, which sit on pg, and when cal
+   rises. The first trial of the first search steps the code by 16 and moves pg the most, up by 4.6 to
+   9.2 mV into code 010000 and down by 0.4 to 3.9 mV into 110000 over the runs below. The smaller steps
+   that follow move it back part of the way, and cal's rising edge moves it by up to 3.6 mV. refcal prints
+   the largest move within a calibration interval, from the value just before cal rises, as pg_droop_mv:
+
+   =======  ==========  ==================
+   Corner   Nominal mV  20 samples mV
+   =======  ==========  ==================
+   tt       0.89        0.88 to 7.99
+   ss_cold  0.76        0.53 to 5.84
+   ff_hot   9.74        1.07 to 10.24
+   =======  ==========  ==================
+
+   These come from ``signoff sim signoff/klarefcal.toml refcal --corner tt,ss_cold,ff_hot -j 2``, which
+   also runs the 20 samples at each corner, with the core extracted. Within the second search's interval
+   pg moves by 0.52 to 2.08 mV. The fine second search runs at the re-locked pg and absorbs most of the
+   first search's error, and the residual-offset row is met in the sign-off run, but ff_hot and most
+   samples exceed the 1 mV of the plan's droop budget. The droop has no row in the specification and no
+   entry in signoff/pending. An earlier measure took the end minus the start of each interval after its
+   first microsecond, which left out both kicks and read 0.33 to 0.90 mV on the same runs without
+   mismatch.
 
 Loop oscillation at sf, -25 C, 1.62 V
    The loop bench printed a phase margin of -64.7 degrees there, with 90.6 dB of loop gain, and the whole
@@ -155,18 +173,25 @@ DC sweeps of the closed loop
    with the calibrated code held.
 
 Amplifier benches loaded pg with the wrong C_hold
-   The four amplifier and DAC benches each carried their own copy of the pg load, with a 45 x 45 um
-   C_hold (about 4 pF) and 24 unit gates, while kr_cal_switch then drew 40 x 40 um and 26 units sat on
-   pg. The load is now one include, benches/amp_load.spice, that follows the circuit, and it carries the
-   30 x 30 um C_hold of the current kr_cal_switch. Rerun by
-   ``make amp-char``, the phase margin rose by 0.7 to 1.7 degrees and the comparator shift at ff_hot
-   moved by 2 uV; step, range, DNL and raw offset did not change in the printed digits.
+   The four amplifier and DAC benches each carried their own copy of the pg load, with a 45 x 45 um C_hold
+   (about 4 pF) and 24 unit gates, while kr_cal_switch then drew 40 x 40 um and 26 core units outside kr_amp
+   sat on pg. The load is now one include, benches/amp_load.spice, that follows the circuit, and it carries
+   the 30 x 30 um C_hold of the current kr_cal_switch. Rerun by ``make amp-char``, the phase margin rose by
+   0.7 to 1.7 degrees and the comparator shift at ff_hot moved by 2 uV; step, range, DNL and raw offset did
+   not change in the printed digits.
 
 Operating point of the broken loop
    With only pg, a and b seeded, the loop bench's operating point at ss_cold failed gmin and source
    stepping and was found only by ngspice's transient fallback. Seeding the divider taps, the amplifier
-   inputs and its output as well let Newton converge directly at tt, ss_cold and ff_hot, to the same
-   point (pg within 3 uV at ss_cold), with a phase margin 0.2 degrees apart.
+   inputs and its output as well let Newton converge at tt, ss_cold and ff_hot, to the same point (pg
+   within 3 uV at ss_cold), with a phase margin 0.2 degrees apart. At sf, -25 C and 1.62 V the fallback
+   was still needed, because pg sits 0.95 V below vdd there against the seed's 0.8 V, and ss_cold
+   converged only through gmin stepping. The fallback's point carried 10.05 uA in a load where the
+   converged operating point carries 9.90 uA. pg and the amplifier output are now seeded 1 V below vdd,
+   and Newton converges without gmin stepping at tt, ss_cold, ff_hot and the fifteen crossings of
+   scripts/corner_grid.py. Seeds 0.95 and 1.05 V below vdd also converged at the eight corners of the two
+   configurations. The phase margin at sf, -25 C and 1.62 V moved from 85.84 to 85.63 degrees
+   (``signoff sim signoff/klarefcal_crossings.toml loop --corner sf_cold_low``).
 
 alter takes no expression
    ngspice's alter refused a vector expression as its value ("no such vector"). The planted-offset bench

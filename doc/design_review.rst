@@ -31,8 +31,8 @@ name, and the plan for corners, layout and the model was read again, which added
        amplifier cannot resolve the core's error against a 7.5 mV offset, and leaves a false point.
      - high
      - Release set by the sense threshold over a res_high_po resistor, rising at ss_cold, with hysteresis
-       from a quarter-unit copy switched in once released. Built at 66 % of the corner's output current at
-       tt, 75 % at ss_cold and 53 % at ff_hot, with the return about 22 % lower.
+       from a quarter-unit copy switched in once released. Built at 67 % of the corner's output current at
+       tt, 75 % at ss_cold and 54 % at ff_hot, with the return about 21 % lower.
      - startup at codes 000000, 100000 and 111111 at every corner, startup_release
    * - A plain binary search leaves 0 to 1 LSB, and the comparator, the DNL at the centre carry and the
        gap between a CMOS inverter's threshold and pg add up to 0.54 to 0.58 mV at ff_hot.

@@ -65,25 +65,31 @@ Output-current spread over 60 samples
 ``make refcal-sigma-60`` runs refcal at tt with 60 fixed-seed mismatch samples, the 20 of CI's row and 40
 more, on the extracted blocks (before the hold node of kr_amp was shielded). iout0 spreads from 9.82 to
 10.14 uA, a sigma over mean of 0.81 %, against the specification's 1.7 % and the budget's 1.2 %. The
-first cut gave 1.46 % over 40 further seeds. Every sample locked by 81 us.
+first cut gave 1.46 % over 40 further seeds. Every sample locked by 81 us, a time that the bench sets
+by releasing the logic's reset at 11 us, after which done rises 70 clocks later.
 
 Plan targets closed by runs
 ---------------------------
 
 Two targets of the plan are not met as written, and the runs below show that neither costs a row.
 
-* The plan budgets 1 mV for the move of pg on C_hold within a calibration interval. refcal prints it as
-  pg_droop_mv: 0.33 to 0.90 mV without mismatch at the three corners, and up to 3.6 mV in single samples
-  of the mismatch runs (``signoff run signoff/klarefcal.toml``), where the first search steps the code by up to 16 and the DAC's gates on pg kick
-  it. The second, fine search runs after the core has re-locked at the first code, and the residual
-  offset, read at the final locked point, is at most 0.34 mV over the 20 samples at every corner in the
-  same run, with the core extracted. At the fifteen crossings, without mismatch, pg_droop_mv is at most
-  0.82 mV (``make crossings-sweep``).
+* The plan budgets 1 mV for the move of pg on C_hold within a calibration interval. refcal prints the
+  largest move within an interval, from the value just before cal rises, as pg_droop_mv. It is 0.76 to
+  9.74 mV without mismatch at the three corners, worst at ff_hot, and up to 10.24 mV in single samples of
+  the 20 at each corner (``signoff sim signoff/klarefcal.toml refcal --corner tt,ss_cold,ff_hot -j 2``,
+  core extracted). The largest move comes when the first search steps the code by 16 and the DAC's gates
+  on pg kick it. The second, fine search runs after the core has re-locked at the first code, and within
+  its interval pg moves by 0.52 to 2.08 mV. The residual offset, read at the final locked point, is at
+  most 0.34 mV over the 20 samples at every corner in the sign-off run (``signoff run
+  signoff/klarefcal.toml``), with the core extracted. At the fifteen crossings pg_droop_mv was taken as
+  the end minus the start of each interval after its first microsecond, which leaves out the kicks, and
+  read at most 0.82 mV (``make crossings-sweep``). It has not been measured there since.
 * The plan asks the start-up to release at 60 to 70 % of the corner's current. startup_release measures
-  6.7 uA at tt (67 %), 6.6 uA at ss_cold (75 %) and 6.2 uA at ff_hot (54 %), with the return about 20 %
-  lower (schematic, ``make startup-release``). The core starts and settles at codes 000000, 100000 and
-  111111, which give trimmed offsets of both signs, on ramps of 10 us, 1 us and 1 ms at the three corners
-  and at the fifteen crossings, within 46.5 us of the ramp's end in every case.
+  6.68 uA at tt, 6.63 uA at ss_cold and 6.20 uA at ff_hot, which is 67, 75 and 54 % of each corner's
+  output current in refcal (9.99, 8.79 and 11.51 uA), with the return about 21 % lower (5.25, 5.26 and
+  4.89 uA, kr_startup on the schematic, ``make startup-release``). The core starts and settles at codes
+  000000, 100000 and 111111, which give trimmed offsets of both signs, on ramps of 10 us, 1 us and 1 ms at
+  the three corners and at the fifteen crossings, within 46.5 us of the ramp's end in every case.
 
 Resistor share of the output spread
 -----------------------------------

@@ -52,6 +52,11 @@ calls that run's rows met on the schematic. The specification's limits are in
 | Logic bench failures and unknowns after reset | 0 | 0 and 0 | | | RTL, Icarus |
 | Routed logic slack (slow, fast, 5 % derate) | at least 0 ns | setup 792 ns, hold 0.15 ns | | | stock flow |
 
+The lock time is set by the bench and the logic rather than by the core. The bench releases the logic's
+reset at 11 us, and done rises 70 clocks later, at 80.5 us at every corner. The core is within 1 % of its
+current before calibration 13.0 to 13.2 us after the ramp starts (`signoff sim signoff/klarefcal.toml
+refcal --corner tt,ss_cold,ff_hot`, core extracted).
+
 The model column is the model bench of the extracted run: model/klarefcal.va fitted to block runs at each
 corner and run in ngspice through OpenVAF.
 
