@@ -65,31 +65,37 @@ Output-current spread over 60 samples
 ``make refcal-sigma-60`` runs refcal at tt with 60 fixed-seed mismatch samples, the 20 of CI's row and 40
 more, on the extracted blocks (before the hold node of kr_amp was shielded). iout0 spreads from 9.82 to
 10.14 uA, a sigma over mean of 0.81 %, against the specification's 1.7 % and the budget's 1.2 %. The
-first cut gave 1.46 % over 40 further seeds. Every sample locked by 81 us.
+first cut gave 1.46 % over 40 further seeds. Every sample locked by 81 us, a time that the bench sets
+by releasing the logic's reset at 11 us, after which done rises 70 clocks later.
 
 Plan targets closed by runs
 ---------------------------
 
 Two targets of the plan are not met as written, and the runs below show that neither costs a row.
 
-* The plan budgets 1 mV for the move of pg on C_hold within a calibration interval. refcal prints it as
-  pg_droop_mv: 0.33 to 0.90 mV without mismatch at the three corners, and up to 3.6 mV in single samples
-  of the mismatch runs (``signoff run signoff/klarefcal.toml``), where the first search steps the code by up to 16 and the DAC's gates on pg kick
-  it. The second, fine search runs after the core has re-locked at the first code, and the residual
-  offset, read at the final locked point, is at most 0.34 mV over the 20 samples at every corner in the
-  same run, with the core extracted. At the fifteen crossings, without mismatch, pg_droop_mv is at most
-  0.82 mV (``make crossings-sweep``).
+* The plan budgets 1 mV for the move of pg on C_hold within a calibration interval. refcal prints the
+  largest move within an interval, from the value just before cal rises, as pg_droop_mv. It is 0.76 to
+  9.74 mV without mismatch at the three corners, worst at ff_hot, and up to 10.24 mV in single samples of
+  the 20 at each corner (``signoff sim signoff/klarefcal.toml refcal --corner tt,ss_cold,ff_hot -j 2``,
+  core extracted). The largest move comes when the first search steps the code by 16 and the DAC's gates
+  on pg kick it. The second, fine search runs after the core has re-locked at the first code, and within
+  its interval pg moves by 0.52 to 2.08 mV. The residual offset, read at the final locked point, is at
+  most 0.34 mV over the 20 samples at every corner in the sign-off run (``signoff run
+  signoff/klarefcal.toml``), with the core extracted. At the fifteen crossings pg_droop_mv was taken as
+  the end minus the start of each interval after its first microsecond, which leaves out the kicks, and
+  read at most 0.82 mV (``make crossings-sweep``). It has not been measured there since.
 * The plan asks the start-up to release at 60 to 70 % of the corner's current. startup_release measures
-  6.7 uA at tt (67 %), 6.6 uA at ss_cold (75 %) and 6.2 uA at ff_hot (54 %), with the return about 20 %
-  lower (schematic, ``make startup-release``). The core starts and settles at codes 000000, 100000 and
-  111111, which give trimmed offsets of both signs, on ramps of 10 us, 1 us and 1 ms at the three corners
-  and at the fifteen crossings, within 46.5 us of the ramp's end in every case.
+  6.68 uA at tt, 6.63 uA at ss_cold and 6.20 uA at ff_hot, which is 67, 75 and 54 % of each corner's
+  output current in refcal (9.99, 8.79 and 11.51 uA), with the return about 21 % lower (5.25, 5.26 and
+  4.89 uA, kr_startup on the schematic, ``make startup-release``). The core starts and settles at codes
+  000000, 100000 and 111111, which give trimmed offsets of both signs, on ramps of 10 us, 1 us and 1 ms at
+  the three corners and at the fifteen crossings, within 46.5 us of the ramp's end in every case.
 
 Resistor share of the output spread
 -----------------------------------
 
-This section and the next were run on the first cut (w=10 l=4 mirror units, taps at VBE/2, schematic
-only) and have not been repeated on the current circuit.
+This section and the seven-shift table of the next were run on the first cut (w=10 l=4 mirror units,
+taps at VBE/2, schematic only) and have not been repeated on the current circuit.
 
 ``make refcal-res-mismatch`` runs refcal at tt with 20 fixed-seed mismatch samples, then the rec_refcal_res
 testbench on the same seeds, and prints iout0 for every sample of both runs with their sigma over mean.
@@ -125,10 +131,10 @@ difference (RSS)    MOS, PNP and MIM     1.216 %
 Temperature coefficient with planted offsets
 --------------------------------------------
 
-``make tc-planted-offset`` runs the rec_tc_offset command bench at tt, ss_cold and ff_hot for seven planted
-offsets. Like the tc bench, it calibrates at 27 C with the logic, holds the code, and settles one transient
-at each temperature from -25 to 125 C in 5 C steps. At ss_cold and ff_hot the process, supply and resistor
-corner apply to both steps, and the calibration is still made at 27 C.
+The rec_tc_offset command bench plants an input offset, and like the tc bench it calibrates at 27 C with
+the logic, holds the code, and settles one transient at each temperature from -25 to 125 C in 5 C steps. At
+ss_cold and ff_hot the process, supply and resistor corner apply to both steps, and the calibration is still
+made at 27 C. ``make tc-planted-offset`` runs it at the three corners for seven planted offsets.
 
 The offset is planted as a threshold shift of the amplifier's input device XM1 (on inp). The BSIM4 device
 inside the kit's pfet_01v8_lvt subcircuit has an instance parameter delvto, which already holds the corner's
@@ -146,6 +152,27 @@ A shift of +1 mV on XM1 gives about -0.88 mV of raw offset (V(ma) - V(mb) with t
 search). Shifts of 2.8, 5.6 and 8.5 mV of either sign therefore give raw offsets near 2.5, 5 and 7.5 mV.
 Code, raw offset and residual are read from the calibration transient. The four branches gave the same box
 TC to the printed digit in every run, so one value is listed. Residuals are in mV.
+
+On the current circuit, with the core extracted, the two shifts of the tc_planted_offset row were run by
+``signoff sim signoff/klarefcal.toml rec_tc_offset --corner tt,ss_cold,ff_hot --at plant_mv=-8.5,8.5 -j 2``:
+
+=======  =========  =======  ====  ========  =========
+Corner   Shift mV   Raw mV   Code  Residual  TC ppm/C
+=======  =========  =======  ====  ========  =========
+tt       -8.5       +7.58    56    0.12      80.9
+tt       +8.5       -7.36    9     0.03      83.7
+ss_cold  -8.5       +7.69    62    0.11      68.8
+ss_cold  +8.5       -7.43    4     0.18      67.1
+ff_hot   -8.5       +7.46    51    0.11      86.3
+ff_hot   +8.5       -7.29    13    0.22      105.7
+=======  =========  =======  ====  ========  =========
+
+* The box TC is 67.1 to 105.7 ppm/C against the specification's 150 ppm/C, worst at ff_hot with a raw
+  offset of -7.3 mV.
+* Every residual is at most 0.22 mV.
+
+The table below is older. ``make tc-planted-offset`` ran all seven shifts on the first cut, on the
+schematic, and its figures are kept for the slope per mV of offset, which has not been measured again.
 
 =======  =========  =======  ====  ========  =========
 Corner   Shift mV   Raw mV   Code  Residual  TC ppm/C
@@ -173,9 +200,8 @@ ff_hot   +5.6       -4.81    20    0.09      104.2
 ff_hot   +8.5       -7.30    13    0.15      138.0
 =======  =========  =======  ====  ========  =========
 
-* No planted offset breaks the specification's 150 ppm/C row on the schematic. The worst case is
-  138.0 ppm/C at ff_hot with a raw offset of -7.3 mV, which leaves 12 ppm/C for extraction against the
-  20 ppm/C in the budget. With offsets up to 5 mV the worst case is 104 ppm/C.
+* On the first cut no planted offset broke the specification's 150 ppm/C row. Its worst case was
+  138.0 ppm/C at ff_hot with a raw offset of -7.3 mV, and with offsets up to 5 mV it was 104 ppm/C.
 * Every residual stayed below 0.18 mV, so the search itself is not disturbed by offsets up to 7.7 mV.
 * Every planted offset of 2.4 mV or more at tt exceeds the 60 ppm/C stretch row (65 to 118 ppm/C). That
   row is judged without an offset.
