@@ -7,10 +7,10 @@ XIK1 clkb clk cal vdd vss kr_cs_nand
 XIK2 clkg clkb vdd vss kr_cs_inv
 
 * HOLD
-* C_hold and the unit gates on pg keep pg while the amplifier is a comparator. pg moves 0.3 to 0.9 mV
-* within a calibration interval without mismatch (refcal pg_droop_mv), mostly charge from the DAC's gates
-* as the code changes. Leakage is small with MS and the hold switch at L = 1 um.
-XCH pg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF beside about 10 pF of unit gates on pg: larger lowers the phase margin, smaller raises the kick
+* C_hold and the gates on pg keep pg while the amplifier is a comparator. pg moves by up to 5 mV within a
+* calibration interval at ff_hot without mismatch (refcal pg_droop_mv), most of it when the first trial
+* steps the code by 16 and the DAC's gates kick it. Leakage is small with MS and the hold switch at L = 1 um.
+XCH pg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF beside about 15 pF of gates on pg and 13 pF more behind the branch filters' switches until done: larger lowers the phase margin, smaller raises the kick
 XSHN amp_out calb pg vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ l=1 for leakage, w=6 so its 4 kOhm with pg's gates sits well above the crossing
 XSHP amp_out cal pg vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the loop where pg is high (ff_hot), XSHN where it is low
 

@@ -6,6 +6,9 @@ kit's model cards. Each row below is a case that failed on the plan as first wri
 circuit now carries and the run that shows it. A second reading of the revised plan added the two rows on
 the trim step and the first search. The first cut was then run at corners that the configuration does not
 name, and the plan for corners, layout and the model was read again, which added the rows after them.
+The signed-off block was then read as a chip would use it, with held-out runs of two cases, and the plan
+for the master bias in use was read against the netlists. Those readings added the last rows, and the
+rows marked open wait for the power-down, ready and watchdog circuits.
 
 .. list-table::
    :header-rows: 1
@@ -149,3 +152,59 @@ name, and the plan for corners, layout and the model was read again, which added
        centred at code 32.
      - model_agreement, and the planted fault res_r1a_unit_short of signoff/klarefcal.toml (err_pct 9.1 to
        10.5 %)
+   * - Supply ripple near 1 MHz moves every branch by more than its own value per volt: +11.6, +15.4 and
+       +9.3 dB at tt, ss_cold and ff_hot, so 20 mV of ripple moves a branch by about 7 % peak to peak.
+       pg follows vdd by only about 0.56 there, and the calibration flip-flop keeps running after done.
+     - high
+     - kr_branch_filter feeds each branch's gate from pg through two 1 MOhm res_high_po sections with
+       their bodies on vdd, each loaded by four mirror units to vdd, and shorts them until done. Twelve
+       units hold pcas to vdd, because the cascode bias copies pg and moved pcas by a third of the ripple.
+       The flip-flop is clocked through a gate that cal opens.
+     - output_ac (psrr_1m at every corner, psrr_1m_crossings, noise_1k), ripple (supply_ripple,
+       clock_feedthrough), loop with the filters in and shorted
+   * - A reset released before the core is up calibrates a dead core: with rst_n released at 1 us of a
+       100 us ramp the search ended at code 7 and 8.58 uA at tt with done high. A stopped clock leaves pg
+       drifting on C_hold, and LOCKED does not drive cal.
+     - high
+     - Open: ready from the start-up, a supply-good detector and a clock watchdog, gating the logic's reset.
+     - signoff/pending (ready_gates_reset, locked_drives_outputs, clock_watchdog)
+   * - One branch's line opening kicks the other three by -5.0 % and +5.4 % for about 0.4 us at tt, because
+       all sixteen output units share pg and all cascodes share pcas.
+     - medium
+     - Each branch has its own filtered gate, and pcas is held to vdd.
+     - branch_step (neighbour_step, neighbour_recovery), loads at 0.3 V and 1.1 V
+   * - The benches cannot see a second, low DC state that a DC sweep continued from -25 C once reached,
+       1.5 to 2 % below the power-up transient.
+     - medium
+     - DC_STATE_FIX
+     - DC_STATE_RUN
+   * - The temperature coefficient is judged without mismatch, while five calibrated samples at tt gave
+       52.8 to 99.4 ppm/C.
+     - medium
+     - TC_MISMATCH_FIX
+     - TC_MISMATCH_RUN
+   * - At 0.8 MHz the two passes after ready end at about 101 to 104 us, over the 100 us lock row.
+     - high
+     - Open: the lock budget counts both passes at the slowest clock of a stated range of at least 0.9 to
+       1.1 MHz, with W shortened once ready means the core is up.
+     - signoff/pending (clock_range)
+   * - A watchdog that only closes the hold switch leaves the input short, the opened Cc, the restoring
+       sink and the half-LSB cell in calibration, so the amplifier drives pg to a rail.
+     - high
+     - Open: cal_a, cal while the clock is alive, drives every calibration switch.
+     - signoff/pending (clock_watchdog)
+   * - A branch filter whose resistor body sits on vss can reach only about -12 dB, and a slow filter
+       leaves the branches trailing pg after a dip.
+     - high
+     - The bodies are on vdd, the gate routes carry an estimate to vss and to their neighbours in
+       kr_wire_load (15 fF and 2 fF), and the filters are shorted until done. The overshoot row after a
+       dip and after en waits for those benches.
+     - output_ac, ripple; signoff/pending (branch_overshoot)
+   * - ready taken from a copy of pg rises near 1.15 V at low supply, before the core regulates.
+     - medium
+     - Open: a supply-good detector near 1.5 V with hysteresis in ready.
+     - signoff/pending (ready_gates_reset)
+   * - The start-up's pull-up alone draws about 0.55 uA at tt, five times the 100 nA off limit.
+     - medium
+     - Open: every always-on path cut while en is low.
+     - signoff/pending (power_down)
