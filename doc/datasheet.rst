@@ -36,8 +36,9 @@ vss          supply     ground
 iout0..3     output     10 uA each, sourced into 0.3 to 1.1 V
 trim5..0     input      offset-trim code from the calibration logic, vdd levels
 cal          input      high while the amplifier is opened for a decision
-clk          input      1 MHz calibration clock, also the flip-flop ahead of cmp
+clk          input      1 MHz calibration clock of the flip-flop ahead of cmp, gated by cal
 cmp          output     sign of the amplifier output at the held pg, full swing
+done         input      from the logic's done; high opens the branch filters
 ===========  =========  =======================================================================
 
 The calibration logic kr_cal_sar (logic/kr_cal_sar.sv) sits beside the analog block in the digital domain.
@@ -50,7 +51,7 @@ rst_n        input      asynchronous reset, low; release it once vdd is up, and 
 cmp          input      from the analog block's cmp
 trim[5:0]    output     to trim5..0, 100000 from reset
 cal          output     to cal
-done         output     high once the code is final, until the next reset
+done         output     to done; high once the code is final, until the next reset
 ===========  =========  =======================================================================
 
 Operation
@@ -63,6 +64,12 @@ that corner's output), 6.63 uA at ss_cold (75 %) and 6.20 uA at ff_hot (54 %), a
 reset is released the logic waits for the core, opens the amplifier with cal, and searches the six trim bits
 at four clocks a bit. It then closes the loop so that the core re-locks at the new code, and searches the
 three low bits again around the first result. The code is held from done until the next reset.
+
+Each branch takes its gate from pg through its own filter of two 1 MOhm sections to vdd (kr_branch_filter),
+so supply ripple above a few tens of kilohertz reaches the branch's gate-source voltage only weakly, and a
+branch whose line opens does not kick the others through pg. A switch shorts each filter while done is low,
+so during the calibration and after any restart the branches follow pg directly. The calibration flip-flop is
+clocked only while cal is high, so the block draws no clock current after done.
 
 The lock time in the table below is set by the whole-circuit bench (refcal) and the logic rather than by
 the core. The bench ramps the supply over 10 us and releases rst_n at 11 us, and done rises at the 70th
