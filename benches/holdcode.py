@@ -17,6 +17,13 @@ import numpy as np
 BRANCHES = 4
 BITS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
+# REGULATION
+# A regulated core keeps V(ma) - V(mb) at the trimmed offset, which is within 0.5 mV at 27 C and drifts by a few
+# tenths of a millivolt over temperature and supply, while the start-up held on a 1 us ramp left the taps 14.3 mV
+# apart. The bound sits between the two with a margin of about three each way.
+REGULATION_MV = 3.0
+TAP_FLOOR = 0.15  # V; a core that never started leaves both taps at vss, where they agree
+
 # LOGIC IMAGE
 # ngspice lowers the case of the d_cosim model line, so a path that holds capitals never reaches Icarus.
 # The image is linked into the run folder under a lower-case name, and the deck names the link from there.
@@ -42,7 +49,7 @@ SWEEP = """* klarefcal held-code sweep, one settled transient a point
 {fixture}
 .param supply = {{vdd}}
 .control
-save {loads}
+save {loads} v(xdut.ma) v(xdut.mb)
 foreach point {points}
   {set_point}
   tran 20n 30u 0 100n uic
@@ -50,7 +57,9 @@ foreach point {points}
   meas tran i1 avg i(vl1) from=25u to=30u
   meas tran i2 avg i(vl2) from=25u to=30u
   meas tran i3 avg i(vl3) from=25u to=30u
-  echo "$point $&i0 $&i1 $&i2 $&i3" >> sweep_points
+  meas tran tap_ma avg v(xdut.ma) from=25u to=30u
+  meas tran tap_mb avg v(xdut.mb) from=25u to=30u
+  echo "$point $&i0 $&i1 $&i2 $&i3 $&tap_ma $&tap_mb" >> sweep_points
   destroy all
 end
 .endc
@@ -152,16 +161,41 @@ def sweep_deck(header, netlist, code, points, set_point, supply="{vdd}"):
                         points=" ".join(f"{point:g}" for point in points), set_point=set_point)
 
 
-def held_sweep(folder, header, netlist, code, points, set_point, supply="{vdd}", edit=None):
+def check_regulated(points, ma, mb, bound_mv=REGULATION_MV, unit=""):
+    """Largest |V(ma) - V(mb)| in mV over the points; a point out of regulation raises."""
+    points, ma, mb = (np.atleast_1d(np.asarray(values, dtype=float)) for values in (points, ma, mb))
+    if not len(points) or points.ndim != 1 or ma.shape != points.shape or mb.shape != points.shape:
+        raise RuntimeError(f"{points.shape} points against {ma.shape} values of V(ma) and {mb.shape} of V(mb)")
+    if not (np.all(np.isfinite(points)) and np.all(np.isfinite(ma)) and np.all(np.isfinite(mb))):
+        raise RuntimeError("a point or a tap voltage is not a finite number")
+    apart = (ma - mb) * 1e3
+    for point, high, low, difference in zip(points, ma, mb, apart):
+        if min(high, low) < TAP_FLOOR:
+            raise RuntimeError(f"core not started at {point:g}{unit}: V(ma) = {high:.4f} V and V(mb) = {low:.4f} V, "
+                               f"below {TAP_FLOOR:g} V")
+        if abs(difference) > bound_mv:
+            raise RuntimeError(f"core out of regulation at {point:g}{unit}: V(ma) - V(mb) = {difference:+.3f} mV, "
+                               f"beyond {bound_mv:g} mV")
+    return float(np.max(np.abs(apart)))
+
+
+def held_points(folder, header, netlist, code, points, set_point, supply="{vdd}", edit=None, unit=""):
+    """The swept points, each branch's current and the largest tap difference in mV, every point regulated."""
     text = sweep_deck(header, netlist, code, points, set_point, supply)
     if edit:
         text = edit(text)
     (folder / "sweep_points").unlink(missing_ok=True)
     run(text, folder, "sweep")
     data = measure.read_wrdata(folder / "sweep_points")
-    if data.shape != (len(points), 1 + BRANCHES) or not np.allclose(data[:, 0], points):
+    if data.shape != (len(points), 3 + BRANCHES) or not np.allclose(data[:, 0], points):
         raise RuntimeError(f"sweep_points holds {data.shape}, not the {len(points)} points asked for")
-    return data[:, 0], [data[:, 1 + b] for b in range(BRANCHES)]
+    apart = check_regulated(data[:, 0], data[:, 1 + BRANCHES], data[:, 2 + BRANCHES], unit=unit)
+    return data[:, 0], [data[:, 1 + b] for b in range(BRANCHES)], apart
+
+
+def held_sweep(folder, header, netlist, code, points, set_point, supply="{vdd}", edit=None):
+    axis, currents, _ = held_points(folder, header, netlist, code, points, set_point, supply, edit)
+    return axis, currents
 
 
 def main(kind):
@@ -170,24 +204,30 @@ def main(kind):
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    if kind == "tc":
-        code = calibrated_code(folder, header, netlist, 27)
-        temps = np.arange(-25, 126, 5)
-        axis, currents = held_sweep(folder, header, netlist, code, temps, "option temp = $point")
-        print(f"code = {code}")
-        for current in currents:
-            print(f"tc_ppm = {measure.box_tc_ppm(axis, current):.3f}")
-    elif kind == "line":
-        code = calibrated_code(folder, header, netlist, temp)
-        supplies = np.round(np.arange(1.62, 1.985, 0.02), 3)
-        axis, currents = held_sweep(folder, header, netlist, code, supplies,
-                                    f"option temp = {temp}\n  alterparam supply = $point\n  reset",
-                                    supply="{supply}")
-        print(f"code = {code}")
-        for current in currents:
-            print(f"line_pct_per_v = {abs(measure.line_reg_pct_per_v(axis, current, vdd)):.4f}")
-    else:
-        raise SystemExit(f"unknown sweep {kind}")
+    try:
+        if kind == "tc":
+            code = calibrated_code(folder, header, netlist, 27)
+            temps = np.arange(-25, 126, 5)
+            axis, currents, apart = held_points(folder, header, netlist, code, temps, "option temp = $point",
+                                                unit=" C")
+            print(f"code = {code}")
+            print(f"tap_apart_mv = {apart:.4f}")
+            for current in currents:
+                print(f"tc_ppm = {measure.box_tc_ppm(axis, current):.3f}")
+        elif kind == "line":
+            code = calibrated_code(folder, header, netlist, temp)
+            supplies = np.round(np.arange(1.62, 1.985, 0.02), 3)
+            axis, currents, apart = held_points(folder, header, netlist, code, supplies,
+                                                f"option temp = {temp}\n  alterparam supply = $point\n  reset",
+                                                supply="{supply}", unit=" V")
+            print(f"code = {code}")
+            print(f"tap_apart_mv = {apart:.4f}")
+            for current in currents:
+                print(f"line_pct_per_v = {abs(measure.line_reg_pct_per_v(axis, current, vdd)):.4f}")
+        else:
+            raise SystemExit(f"unknown sweep {kind}")
+    except (RuntimeError, measure.MeasureError) as error:
+        sys.exit(f"holdcode {kind}: {error}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,96 @@
+import re
+import shutil
+import sys
+from itertools import permutations
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import holdcode  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+TEMPS = [-25.0, 27.0, 125.0]
+TAPS = np.array([0.48, 0.435, 0.33])
+
+
+def test_known_answer_in_mv():
+    apart = holdcode.check_regulated(TEMPS, TAPS, TAPS - np.array([0.4e-3, -0.7e-3, 0.2e-3]))
+    assert apart == pytest.approx(0.7, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", list(permutations(range(3))))
+def test_worst_point_in_any_order(order):
+    differences = np.array([0.4e-3, -0.7e-3, 0.2e-3])[list(order)]
+    assert holdcode.check_regulated(TEMPS, TAPS, TAPS - differences) == pytest.approx(0.7, abs=1e-9)
+
+
+@pytest.mark.parametrize("difference_mv", [2.9, -2.9])
+def test_just_inside_the_bound_passes(difference_mv):
+    mb = TAPS.copy()
+    mb[1] -= difference_mv * 1e-3
+    assert holdcode.check_regulated(TEMPS, TAPS, mb) == pytest.approx(abs(difference_mv), abs=1e-9)
+
+
+@pytest.mark.parametrize("difference_mv", [3.1, -3.1, 14.3])
+def test_a_point_out_of_regulation_fails(difference_mv):
+    mb = TAPS.copy()
+    mb[1] -= difference_mv * 1e-3
+    message = f"out of regulation at 27 C: V(ma) - V(mb) = {difference_mv:+.3f} mV"
+    with pytest.raises(RuntimeError, match=re.escape(message)):
+        holdcode.check_regulated(TEMPS, TAPS, mb, unit=" C")
+
+
+def test_a_core_that_never_started_fails():
+    with pytest.raises(RuntimeError, match="not started at 125"):
+        holdcode.check_regulated(TEMPS, [0.48, 0.435, 1e-3], [0.48, 0.435, 1e-3])
+
+
+@pytest.mark.parametrize("ma, mb", [
+    ([0.48, np.nan, 0.33], TAPS),
+    (TAPS, [0.48, 0.435]),
+    ([], []),
+])
+def test_garbled_taps_fail(ma, mb):
+    with pytest.raises(RuntimeError):
+        holdcode.check_regulated(TEMPS if len(ma) else [], ma, mb)
+
+
+@pytest.fixture
+def sweep(tmp_path, monkeypatch):
+    """held_points on a stored sweep_points file instead of ngspice."""
+    def use(case):
+        def run(text, folder, name):
+            assert "v(xdut.ma)" in text and "v(xdut.mb)" in text
+            shutil.copy(CASES / case, Path(folder) / "sweep_points")
+        monkeypatch.setattr(holdcode, "run", run)
+        monkeypatch.setattr(holdcode, "fixture", lambda code, supply="{vdd}": "")
+        return holdcode.held_points(tmp_path, "header.spice", "cells.spice", 32, TEMPS, "option temp = $point",
+                                    unit=" C")
+    return use
+
+
+def test_stored_sweep_regulated(sweep):
+    axis, currents, apart = sweep("held_points_regulated.txt")
+    assert list(axis) == TEMPS
+    assert len(currents) == holdcode.BRANCHES
+    assert currents[3][1] == pytest.approx(9.98920e-6)
+    assert apart == pytest.approx(0.72, abs=1e-6)
+
+
+def test_stored_sweep_stuck_point_fails(sweep):
+    with pytest.raises(RuntimeError, match=re.escape("out of regulation at 27 C: V(ma) - V(mb) = +14.300 mV")):
+        sweep("held_points_stuck.txt")
+
+
+@pytest.mark.parametrize("case", ["held_points_no_taps.txt", "held_points_garbled.txt"])
+def test_stored_sweep_garbled_fails(sweep, case):
+    with pytest.raises((RuntimeError, ValueError)):
+        sweep(case)
+
+
+def test_held_sweep_keeps_its_two_results(sweep, tmp_path):
+    sweep("held_points_regulated.txt")
+    axis, currents = holdcode.held_sweep(tmp_path, "header.spice", "cells.spice", 32, TEMPS, "option temp = $point")
+    assert len(axis) == 3 and len(currents) == holdcode.BRANCHES
