@@ -24,6 +24,11 @@ BITS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 REGULATION_MV = 3.0
 TAP_FLOOR = 0.15  # V; a core that never started leaves both taps at vss, where they agree
 
+# TEMPERATURE STEPS
+# The mismatch samples take 15 C steps, 11 points in place of 31. On the nominal circuit at the three corners
+# and on two samples at tt, the box TC over those points stayed within 0.23 ppm/C of the 5 C sweep's.
+TC_STEPS = {"tc": 5, "tc_mismatch": 15}  # C
+
 # LOGIC IMAGE
 # ngspice lowers the case of the d_cosim model line, so a path that holds capitals never reaches Icarus.
 # The image is linked into the run folder under a lower-case name, and the deck names the link from there.
@@ -205,15 +210,18 @@ def main(kind):
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     try:
-        if kind == "tc":
+        if kind in TC_STEPS:
             code = calibrated_code(folder, header, netlist, 27)
-            temps = np.arange(-25, 126, 5)
+            temps = np.arange(-25, 126, TC_STEPS[kind])
             axis, currents, apart = held_points(folder, header, netlist, code, temps, "option temp = $point",
                                                 unit=" C")
             print(f"code = {code}")
             print(f"tap_apart_mv = {apart:.4f}")
-            for current in currents:
-                print(f"tc_ppm = {measure.box_tc_ppm(axis, current):.3f}")
+            coefficients = [measure.box_tc_ppm(axis, current) for current in currents]
+            for coefficient in coefficients:
+                print(f"tc_ppm = {coefficient:.3f}")
+            if kind == "tc_mismatch":
+                print(f"tc_branch_mean_ppm = {np.mean(coefficients):.3f}")
         elif kind == "line":
             code = calibrated_code(folder, header, netlist, temp)
             supplies = np.round(np.arange(1.62, 1.985, 0.02), 3)
