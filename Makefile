@@ -94,6 +94,15 @@ refcal-sigma-60: logic layout
 tc-planted-offset: logic
 	signoff sim $(REC_CONFIG) rec_tc_offset --corner tt,ss_cold,ff_hot --at plant_mv=$(REC_PLANTS) -j 2
 
+# Held code at tt: DC temperature sweeps against power-up, and the tc sweep stepped each way from the last point
+.PHONY: dc-state tc-stepped
+
+dc-state: logic layout
+	signoff sim $(REC_CONFIG) rec_dc_state --corner tt
+
+tc-stepped: logic layout
+	signoff sim $(REC_CONFIG) rec_tc_stepped --corner tt
+
 # CROSSINGS
 # Each block's shortest bench, and the whole circuit's, at the crossings of the ranges (scripts/corner_grid.py).
 # Outside CI; the results go into the notes on recorded runs.
