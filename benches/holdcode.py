@@ -18,15 +18,17 @@ BRANCHES = 4
 BITS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
 # REGULATION
-# A regulated core keeps V(ma) - V(mb) at the trimmed offset, which is within 0.5 mV at 27 C and drifts by a few
-# tenths of a millivolt over temperature and supply, while the start-up held on a 1 us ramp left the taps 14.3 mV
-# apart. The bound sits between the two with a margin of about three each way.
+# A regulated core holds V(ma) - V(mb) at the trimmed offset. Over temperature and supply at the three corners,
+# in 20 mismatch samples at each and with 7.5 mV of raw offset planted, that stayed within 0.5 mV, while a core
+# held by its start-up once left the taps 14.3 mV apart. The bound sits six times above the one and five below
+# the other.
 REGULATION_MV = 3.0
 TAP_FLOOR = 0.15  # V; a core that never started leaves both taps at vss, where they agree
 
 # TEMPERATURE STEPS
-# The mismatch samples take 15 C steps, 11 points in place of 31. On the nominal circuit at the three corners
-# and on two samples at tt, the box TC over those points stayed within 0.23 ppm/C of the 5 C sweep's.
+# The mismatch samples take 15 C steps, 11 points in place of 31, which cuts each sample's sweep to a third.
+# Against the 5 C sweep their box TC read at most 0.26 ppm/C apart (nominal at each corner and seven samples),
+# and the tc bench prints it over its own points on that grid (tc_coarse_ppm), so every run shows the cost.
 TC_STEPS = {"tc": 5, "tc_mismatch": 15}  # C
 
 # LOGIC IMAGE
@@ -166,6 +168,17 @@ def sweep_deck(header, netlist, code, points, set_point, supply="{vdd}"):
                         points=" ".join(f"{point:g}" for point in points), set_point=set_point)
 
 
+def on_steps(temps, step, start=-25):
+    """Which of the swept temperatures fall on a coarser grid from start."""
+    temps = np.asarray(temps, dtype=float)
+    chosen = np.isclose(np.mod(temps - start, step), 0) | np.isclose(np.mod(temps - start, step), step)
+    if not chosen.any() or not np.isclose(temps.min(), start):
+        raise RuntimeError(f"the sweep does not start at {start:g} C")
+    if not np.isclose(temps[chosen].max(), temps.max()):
+        raise RuntimeError(f"a grid of {step:g} C from {start:g} C misses the sweep's last point")
+    return chosen
+
+
 def check_regulated(points, ma, mb, bound_mv=REGULATION_MV, unit=""):
     """Largest |V(ma) - V(mb)| in mV over the points; a point out of regulation raises."""
     points, ma, mb = (np.atleast_1d(np.asarray(values, dtype=float)) for values in (points, ma, mb))
@@ -222,6 +235,10 @@ def main(kind):
                 print(f"tc_ppm = {coefficient:.3f}")
             if kind == "tc_mismatch":
                 print(f"tc_branch_mean_ppm = {np.mean(coefficients):.3f}")
+            else:
+                coarse = on_steps(axis, TC_STEPS["tc_mismatch"])
+                for current in currents:
+                    print(f"tc_coarse_ppm = {measure.box_tc_ppm(axis[coarse], current[coarse]):.3f}")
         elif kind == "line":
             code = calibrated_code(folder, header, netlist, temp)
             supplies = np.round(np.arange(1.62, 1.985, 0.02), 3)
