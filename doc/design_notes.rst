@@ -149,10 +149,25 @@ Icarus went back in time
    followed.
 
 DC sweeps of the closed loop
-   A DC temperature sweep of the held-code circuit needed gmin and source stepping and, continued from
-   -25 C, reached a second solution whose current sat 1.5 to 2 % below a transient from power-up at the same
-   temperature. The tc and line benches therefore settle a transient at each point, from the supply ramp,
-   with the calibrated code held.
+   A DC temperature sweep of the held-code circuit, continued from point to point, once sat 1.5 to 2 %
+   below a transient from power-up at the same temperature. The state is numerical, not a second state of
+   the circuit. Repeated on the extracted core at tt with code 32 (``make dc-state``), the sweep down from
+   125 C sat as much as 4.74 % above power-up (at 45 C), and the sweep up from -25 C 0.22 % below (at 75 C).
+   At 45 C the taps were 0.056 mV apart, against 0.058 mV at power-up, while pg sat 6.9 mV low and node a
+   2.1 mV high. An operating point at 45 C seeded with every node of that state returned to the power-up
+   current within 2 ppm, and a transient started from it was back within 0.008 % after 5 us.
+
+   The error goes with ngspice's limit of 50 Newton iterations for each DC-sweep point (itl2). In the
+   downward sweep 22 of the 31 points fell through to true gmin stepping, 6 of them on to source stepping
+   and 3 to the transient operating point, and the next points continued from what those returned. Tighter
+   tolerances (reltol 1e-6, vntol 1 nV, abstol 1 fA) do not remove it, and left 0.72 % at 95 C. With
+   ``option itl2=1000`` no point went past gmin stepping, and both sweeps agree with power-up within
+   0.006 %.
+
+   The tc and line benches keep one transient a point, settled from the supply ramp with the calibrated code
+   held, and every point now checks that the taps agree within 3 mV. That check cannot see a state like this
+   one, whose taps agree. Stepped up and down in temperature, each point continued from the last one's
+   state, the held circuit gives the power-up currents to every printed digit (recorded runs).
 
 Amplifier benches loaded pg with the wrong C_hold
    The four amplifier and DAC benches each carried their own copy of the pg load, with a 45 x 45 um

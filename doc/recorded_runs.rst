@@ -234,3 +234,36 @@ The model bench was run at tt on two altered copies of the project, neither of t
   ``make layout``, the planted fault of signoff/klarefcal.toml). The resistor run sees R1 as 79 units and
   moves the model by 0.6 %, but the taps are 1.27 % apart, and the transistors rise by 8.0 %. err_pct reads
   9.45 % at tt, 10.52 % at ss_cold and 9.08 % at ff_hot, so model_agreement fails at every corner.
+
+Held code stepped in temperature
+--------------------------------
+
+``make tc-stepped`` runs the rec_tc_stepped command bench at tt on the extracted blocks. It calibrates at
+27 C with the logic, holds the code it found (32), and takes the 31 temperatures from -25 to 125 C three
+times. The power-up column is the tc bench's own sweep, one transient from the supply ramp at each point.
+The stepped columns walk up from -25 C and down from 125 C. Their first point is the power-up one, and each
+later point is a 30 us transient at the new temperature that starts from the last point's end state. Every
+node voltage of the circuit is given as ``.ic`` without ``uic``, so the operating point at the new
+temperature starts with each node where the last point left it, and the transient then releases them. We
+continued by transient rather than by DC sweep because a DC sweep with ngspice's defaults drifts off the
+circuit's state (see the design notes, "DC sweeps of the closed loop").
+
+=============  ==============  ==============  ==============
+Temperature C  Power-up uA     Stepped up uA   Stepped down uA
+=============  ==============  ==============  ==============
+-25            9.91295         9.91295         9.91295
+0              9.96035         9.96035         9.96035
+25             9.98743         9.98743         9.98743
+50             9.99516         9.99516         9.99516
+75             9.98463         9.98463         9.98463
+100            9.95700         9.95700         9.95700
+125            9.91355         9.91355         9.91355
+=============  ==============  ==============  ==============
+
+* The three paths agree to the six printed digits at all 31 points and on all four branches, and give the
+  same box TC of 54.994 ppm/C. The table lists iout0 every 25 C.
+* The taps stayed within 0.111 mV of each other on every path, as the check of the held-code sweep
+  requires. Neither direction met a second state.
+* Only tt without mismatch was run.
+* ``make dc-state`` runs the rec_dc_state command bench, the DC temperature sweeps of the same held circuit
+  against these power-up points, whose figures are in the design notes ("DC sweeps of the closed loop").
