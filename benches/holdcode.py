@@ -17,6 +17,20 @@ import numpy as np
 BRANCHES = 4
 BITS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
+# REGULATION
+# A regulated core holds V(ma) - V(mb) at the trimmed offset. Over temperature and supply at the three corners,
+# in 20 mismatch samples at each and with 7.5 mV of raw offset planted, that stayed within 0.5 mV, while a core
+# held by its start-up once left the taps 14.3 mV apart. The bound sits six times above the one and five below
+# the other.
+REGULATION_MV = 3.0
+TAP_FLOOR = 0.15  # V; a core that never started leaves both taps at vss, where they agree
+
+# TEMPERATURE STEPS
+# The mismatch samples take 15 C steps, 11 points in place of 31, which cuts each sample's sweep to a third.
+# Against the 5 C sweep their box TC read at most 0.26 ppm/C apart (nominal at each corner and seven samples),
+# and the tc bench prints it over its own points on that grid (tc_coarse_ppm), so every run shows the cost.
+TC_STEPS = {"tc": 5, "tc_mismatch": 15}  # C
+
 # LOGIC IMAGE
 # ngspice lowers the case of the d_cosim model line, so a path that holds capitals never reaches Icarus.
 # The image is linked into the run folder under a lower-case name, and the deck names the link from there.
@@ -42,7 +56,7 @@ SWEEP = """* klarefcal held-code sweep, one settled transient a point
 {fixture}
 .param supply = {{vdd}}
 .control
-save {loads}
+save {loads} v(xdut.ma) v(xdut.mb)
 foreach point {points}
   {set_point}
   tran 20n 30u 0 100n uic
@@ -50,7 +64,9 @@ foreach point {points}
   meas tran i1 avg i(vl1) from=25u to=30u
   meas tran i2 avg i(vl2) from=25u to=30u
   meas tran i3 avg i(vl3) from=25u to=30u
-  echo "$point $&i0 $&i1 $&i2 $&i3" >> sweep_points
+  meas tran tap_ma avg v(xdut.ma) from=25u to=30u
+  meas tran tap_mb avg v(xdut.mb) from=25u to=30u
+  echo "$point $&i0 $&i1 $&i2 $&i3 $&tap_ma $&tap_mb" >> sweep_points
   destroy all
 end
 .endc
@@ -152,16 +168,52 @@ def sweep_deck(header, netlist, code, points, set_point, supply="{vdd}"):
                         points=" ".join(f"{point:g}" for point in points), set_point=set_point)
 
 
-def held_sweep(folder, header, netlist, code, points, set_point, supply="{vdd}", edit=None):
+def on_steps(temps, step, start=-25):
+    """Which of the swept temperatures fall on a coarser grid from start."""
+    temps = np.asarray(temps, dtype=float)
+    chosen = np.isclose(np.mod(temps - start, step), 0) | np.isclose(np.mod(temps - start, step), step)
+    if not chosen.any() or not np.isclose(temps.min(), start):
+        raise RuntimeError(f"the sweep does not start at {start:g} C")
+    if not np.isclose(temps[chosen].max(), temps.max()):
+        raise RuntimeError(f"a grid of {step:g} C from {start:g} C misses the sweep's last point")
+    return chosen
+
+
+def check_regulated(points, ma, mb, bound_mv=REGULATION_MV, unit=""):
+    """Largest |V(ma) - V(mb)| in mV over the points; a point out of regulation raises."""
+    points, ma, mb = (np.atleast_1d(np.asarray(values, dtype=float)) for values in (points, ma, mb))
+    if not len(points) or points.ndim != 1 or ma.shape != points.shape or mb.shape != points.shape:
+        raise RuntimeError(f"{points.shape} points against {ma.shape} values of V(ma) and {mb.shape} of V(mb)")
+    if not (np.all(np.isfinite(points)) and np.all(np.isfinite(ma)) and np.all(np.isfinite(mb))):
+        raise RuntimeError("a point or a tap voltage is not a finite number")
+    apart = (ma - mb) * 1e3
+    for point, high, low, difference in zip(points, ma, mb, apart):
+        if min(high, low) < TAP_FLOOR:
+            raise RuntimeError(f"core not started at {point:g}{unit}: V(ma) = {high:.4f} V and V(mb) = {low:.4f} V, "
+                               f"below {TAP_FLOOR:g} V")
+        if abs(difference) > bound_mv:
+            raise RuntimeError(f"core out of regulation at {point:g}{unit}: V(ma) - V(mb) = {difference:+.3f} mV, "
+                               f"beyond {bound_mv:g} mV")
+    return float(np.max(np.abs(apart)))
+
+
+def held_points(folder, header, netlist, code, points, set_point, supply="{vdd}", edit=None, unit=""):
+    """The swept points, each branch's current and the largest tap difference in mV, every point regulated."""
     text = sweep_deck(header, netlist, code, points, set_point, supply)
     if edit:
         text = edit(text)
     (folder / "sweep_points").unlink(missing_ok=True)
     run(text, folder, "sweep")
     data = measure.read_wrdata(folder / "sweep_points")
-    if data.shape != (len(points), 1 + BRANCHES) or not np.allclose(data[:, 0], points):
+    if data.shape != (len(points), 3 + BRANCHES) or not np.allclose(data[:, 0], points):
         raise RuntimeError(f"sweep_points holds {data.shape}, not the {len(points)} points asked for")
-    return data[:, 0], [data[:, 1 + b] for b in range(BRANCHES)]
+    apart = check_regulated(data[:, 0], data[:, 1 + BRANCHES], data[:, 2 + BRANCHES], unit=unit)
+    return data[:, 0], [data[:, 1 + b] for b in range(BRANCHES)], apart
+
+
+def held_sweep(folder, header, netlist, code, points, set_point, supply="{vdd}", edit=None):
+    axis, currents, _ = held_points(folder, header, netlist, code, points, set_point, supply, edit)
+    return axis, currents
 
 
 def main(kind):
@@ -170,24 +222,37 @@ def main(kind):
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    if kind == "tc":
-        code = calibrated_code(folder, header, netlist, 27)
-        temps = np.arange(-25, 126, 5)
-        axis, currents = held_sweep(folder, header, netlist, code, temps, "option temp = $point")
-        print(f"code = {code}")
-        for current in currents:
-            print(f"tc_ppm = {measure.box_tc_ppm(axis, current):.3f}")
-    elif kind == "line":
-        code = calibrated_code(folder, header, netlist, temp)
-        supplies = np.round(np.arange(1.62, 1.985, 0.02), 3)
-        axis, currents = held_sweep(folder, header, netlist, code, supplies,
-                                    f"option temp = {temp}\n  alterparam supply = $point\n  reset",
-                                    supply="{supply}")
-        print(f"code = {code}")
-        for current in currents:
-            print(f"line_pct_per_v = {abs(measure.line_reg_pct_per_v(axis, current, vdd)):.4f}")
-    else:
-        raise SystemExit(f"unknown sweep {kind}")
+    try:
+        if kind in TC_STEPS:
+            code = calibrated_code(folder, header, netlist, 27)
+            temps = np.arange(-25, 126, TC_STEPS[kind])
+            axis, currents, apart = held_points(folder, header, netlist, code, temps, "option temp = $point",
+                                                unit=" C")
+            print(f"code = {code}")
+            print(f"tap_apart_mv = {apart:.4f}")
+            coefficients = [measure.box_tc_ppm(axis, current) for current in currents]
+            for coefficient in coefficients:
+                print(f"tc_ppm = {coefficient:.3f}")
+            if kind == "tc_mismatch":
+                print(f"tc_branch_mean_ppm = {np.mean(coefficients):.3f}")
+            else:
+                coarse = on_steps(axis, TC_STEPS["tc_mismatch"])
+                for current in currents:
+                    print(f"tc_coarse_ppm = {measure.box_tc_ppm(axis[coarse], current[coarse]):.3f}")
+        elif kind == "line":
+            code = calibrated_code(folder, header, netlist, temp)
+            supplies = np.round(np.arange(1.62, 1.985, 0.02), 3)
+            axis, currents, apart = held_points(folder, header, netlist, code, supplies,
+                                                f"option temp = {temp}\n  alterparam supply = $point\n  reset",
+                                                supply="{supply}", unit=" V")
+            print(f"code = {code}")
+            print(f"tap_apart_mv = {apart:.4f}")
+            for current in currents:
+                print(f"line_pct_per_v = {abs(measure.line_reg_pct_per_v(axis, current, vdd)):.4f}")
+        else:
+            raise SystemExit(f"unknown sweep {kind}")
+    except (RuntimeError, measure.MeasureError) as error:
+        sys.exit(f"holdcode {kind}: {error}")
 
 
 if __name__ == "__main__":
