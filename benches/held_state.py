@@ -15,7 +15,7 @@ PROBES = ["pg", "a", "b", "ma", "mb", "amp_out", "inp", "inn"]
 DUT = "xdut."
 DUT_PORTS = ["vdd", "iout0", "iout1", "iout2", "iout3"]
 
-# One settled transient, as in the held-code sweep. Only its last 5 us are stored, because the whole
+# One settled transient, as in the held-code sweep. Only its last window is stored, because the whole
 # state is written out and the measures need no more.
 POINT = """* klarefcal held code, one settled point
 .include {header}
@@ -25,13 +25,13 @@ POINT = """* klarefcal held code, one settled point
 .control
 option temp = {temp} method = gear
 set filetype = ascii
-tran 20n 30u 25u 100n {uic}
-meas tran i0 avg i(vl0) from=25u to=30u
-meas tran i1 avg i(vl1) from=25u to=30u
-meas tran i2 avg i(vl2) from=25u to=30u
-meas tran i3 avg i(vl3) from=25u to=30u
-meas tran tap_ma avg v(xdut.ma) from=25u to=30u
-meas tran tap_mb avg v(xdut.mb) from=25u to=30u
+tran 20n {window_stop}u {window_start}u 100n {uic}
+meas tran i0 avg i(vl0) from={window_start}u to={window_stop}u
+meas tran i1 avg i(vl1) from={window_start}u to={window_stop}u
+meas tran i2 avg i(vl2) from={window_start}u to={window_stop}u
+meas tran i3 avg i(vl3) from={window_start}u to={window_stop}u
+meas tran tap_ma avg v(xdut.ma) from={window_start}u to={window_stop}u
+meas tran tap_mb avg v(xdut.mb) from={window_start}u to={window_stop}u
 echo "{temp} $&i0 $&i1 $&i2 $&i3 $&tap_ma $&tap_mb" > point
 write state.raw
 .endc
@@ -120,7 +120,9 @@ def settle_point(folder, header, netlist, code, temp, state=None):
     folder = Path(folder)
     for name in ("point", "state.raw"):
         (folder / name).unlink(missing_ok=True)
-    holdcode.run(POINT.format(header=header, netlist=netlist, fixture=fixture, start=start, temp=temp, uic=uic),
+    window_start, window_stop = holdcode.SETTLE_WINDOWS[1]
+    holdcode.run(POINT.format(header=header, netlist=netlist, fixture=fixture, start=start, temp=temp, uic=uic,
+                              window_start=window_start, window_stop=window_stop),
                  folder, "point")
     values = measure.read_wrdata(folder / "point")
     if values.shape != (1, 3 + holdcode.BRANCHES) or not np.isclose(values[0, 0], temp):

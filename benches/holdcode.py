@@ -59,19 +59,28 @@ SWEEP = """* klarefcal held-code sweep, one settled transient a point
 save {loads} v(xdut.ma) v(xdut.mb)
 foreach point {points}
   {set_point}
-  tran 20n 30u 0 100n uic
-  meas tran i0 avg i(vl0) from=25u to=30u
-  meas tran i1 avg i(vl1) from=25u to=30u
-  meas tran i2 avg i(vl2) from=25u to=30u
-  meas tran i3 avg i(vl3) from=25u to=30u
-  meas tran tap_ma avg v(xdut.ma) from=25u to=30u
-  meas tran tap_mb avg v(xdut.mb) from=25u to=30u
-  echo "$point $&i0 $&i1 $&i2 $&i3 $&tap_ma $&tap_mb" >> sweep_points
+  tran 20n {stop}u 0 100n uic
+  meas tran i0 avg i(vl0) from={start}u to={stop}u
+  meas tran i1 avg i(vl1) from={start}u to={stop}u
+  meas tran i2 avg i(vl2) from={start}u to={stop}u
+  meas tran i3 avg i(vl3) from={start}u to={stop}u
+  meas tran tap_ma avg v(xdut.ma) from={start}u to={stop}u
+  meas tran tap_mb avg v(xdut.mb) from={start}u to={stop}u
+  meas tran early0 avg i(vl0) from={early_start}u to={early_stop}u
+  echo "$point $&i0 $&i1 $&i2 $&i3 $&tap_ma $&tap_mb $&early0" >> sweep_points
   destroy all
 end
 .endc
 .end
 """
+
+# SETTLING
+# Each point is a transient from the supply ramp, averaged over its last 5 us. pcas carries about 8 pF behind
+# the 0.44 MOhm of the cascode bias and needs about 40 us to settle within a few ppm, while line regulation is a
+# change of about 0.01 % over the supply range. Every point is therefore averaged 10 us earlier as well, and the
+# two must agree within SETTLE_PPM.
+SETTLE_WINDOWS = ((35, 40), (45, 50))  # us, early and final
+SETTLE_PPM = 10.0
 
 
 def fixture(code=None, supply="{vdd}"):
@@ -164,8 +173,10 @@ def calibrated_code(folder, header, netlist, temp):
 
 def sweep_deck(header, netlist, code, points, set_point, supply="{vdd}"):
     loads = " ".join(f"i(vl{b})" for b in range(BRANCHES))
+    (early_start, early_stop), (start, stop) = SETTLE_WINDOWS
     return SWEEP.format(header=header, netlist=netlist, fixture=fixture(code, supply), loads=loads,
-                        points=" ".join(f"{point:g}" for point in points), set_point=set_point)
+                        points=" ".join(f"{point:g}" for point in points), set_point=set_point,
+                        start=start, stop=stop, early_start=early_start, early_stop=early_stop)
 
 
 def on_steps(temps, step, start=-25):
@@ -197,6 +208,21 @@ def check_regulated(points, ma, mb, bound_mv=REGULATION_MV, unit=""):
     return float(np.max(np.abs(apart)))
 
 
+def check_settled(points, early, final, bound_ppm=SETTLE_PPM, unit=""):
+    """Largest change of branch 0 between the early and the final window in ppm; an unsettled point raises."""
+    points, early, final = (np.atleast_1d(np.asarray(values, dtype=float)) for values in (points, early, final))
+    if not len(points) or points.ndim != 1 or early.shape != points.shape or final.shape != points.shape:
+        raise RuntimeError(f"{points.shape} points against {early.shape} early and {final.shape} final currents")
+    if not (np.all(np.isfinite(early)) and np.all(np.isfinite(final))) or np.any(final == 0):
+        raise RuntimeError("a settling current is not a finite, non-zero number")
+    change = np.abs(final - early) / np.abs(final) * 1e6
+    for point, ppm in zip(points, change):
+        if ppm > bound_ppm:
+            raise RuntimeError(f"not settled at {point:g}{unit}: branch 0 moved {ppm:.1f} ppm over the last "
+                               f"{SETTLE_WINDOWS[1][1] - SETTLE_WINDOWS[0][1]} us, more than {bound_ppm:g}")
+    return float(change.max())
+
+
 def held_points(folder, header, netlist, code, points, set_point, supply="{vdd}", edit=None, unit=""):
     """The swept points, each branch's current and the largest tap difference in mV, every point regulated."""
     text = sweep_deck(header, netlist, code, points, set_point, supply)
@@ -205,9 +231,10 @@ def held_points(folder, header, netlist, code, points, set_point, supply="{vdd}"
     (folder / "sweep_points").unlink(missing_ok=True)
     run(text, folder, "sweep")
     data = measure.read_wrdata(folder / "sweep_points")
-    if data.shape != (len(points), 3 + BRANCHES) or not np.allclose(data[:, 0], points):
+    if data.shape != (len(points), 4 + BRANCHES) or not np.allclose(data[:, 0], points):
         raise RuntimeError(f"sweep_points holds {data.shape}, not the {len(points)} points asked for")
     apart = check_regulated(data[:, 0], data[:, 1 + BRANCHES], data[:, 2 + BRANCHES], unit=unit)
+    check_settled(data[:, 0], data[:, 3 + BRANCHES], data[:, 1], unit=unit)
     return data[:, 0], [data[:, 1 + b] for b in range(BRANCHES)], apart
 
 
@@ -216,12 +243,14 @@ def held_sweep(folder, header, netlist, code, points, set_point, supply="{vdd}",
     return axis, currents
 
 
+def environment():
+    """Run folder, header, netlist, supply and temperature that signoff gives a command bench."""
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
 def main(kind):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    folder, header, netlist, vdd, temp = environment()
     try:
         if kind in TC_STEPS:
             code = calibrated_code(folder, header, netlist, 27)

@@ -233,8 +233,11 @@ def figures(folder, load):
     def read(name):
         return measure.read_wrdata(folder / f"{name}_{tag(load)}", header=True)
 
-    iout = operating_current(read("op"), f"op_{tag(load)}")
+    op = read("op")
+    iout = operating_current(op, f"op_{tag(load)}")
     check_started(iout, load)
+    apart = holdcode.check_regulated([load], column(op, "v(xdut.ma)", "op"), column(op, "v(xdut.mb)", "op"),
+                                     unit=" V load")
     rout = read("rout")
     freqs = column(rout, "frequency")
     ohms = rout_ohm(at_frequency(freqs, phasor(rout, "i(vl0)"), ROUT_HZ),
@@ -244,8 +247,8 @@ def figures(folder, load):
                  for freq in PSRR_HZ]
     worst = worst_psrr_db(column(psrr, "frequency"), phasor(psrr, "i(vl0)"), iout)
     densities, total = noise_figures(read("noise"), read("noise_total"), f"noise_{tag(load)}")
-    return {"iout": iout, "rout": ohms, "psrr": rejection, "psrr_worst": worst, "density": densities,
-            "total": total}
+    return {"iout": iout, "apart": apart, "rout": ohms, "psrr": rejection, "psrr_worst": worst,
+            "density": densities, "total": total}
 
 
 def frequency_name(freq):
@@ -261,6 +264,7 @@ def report(results):
     lines = []
     for load, result in results:
         lines.append(f"branch 0 into {load:g} V: iout0 {result['iout'] * 1e6:.5f} uA")
+        lines.append(f"tap_apart_mv = {result['apart']:.4f}")
         lines.append(f"rout_mohm = {result['rout'] * 1e-6:.4g}")
         for freq, value in zip(PSRR_HZ, result["psrr"]):
             lines.append(f"psrr_db_{frequency_name(freq)} = {value:.2f}")

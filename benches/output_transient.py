@@ -4,7 +4,6 @@ The code comes from a calibration with the logic in d_cosim. The held-code deck 
 logic does once locked, which opens the branch filters, and the events start after the filters settle.
 """
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -205,11 +204,7 @@ def ripple(folder, header, netlist, vdd, temp, code):
 
 
 def main(kind):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    folder, header, netlist, vdd, temp = holdcode.environment()
     benches = {"branch_step": branch_step, "ripple": ripple}
     if kind not in benches:
         sys.exit(f"output_transient: unknown bench {kind}")

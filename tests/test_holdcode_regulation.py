@@ -94,3 +94,35 @@ def test_held_sweep_keeps_its_two_results(sweep, tmp_path):
     sweep("held_points_regulated.txt")
     axis, currents = holdcode.held_sweep(tmp_path, "header.spice", "cells.spice", 32, TEMPS, "option temp = $point")
     assert len(axis) == 3 and len(currents) == holdcode.BRANCHES
+
+
+# SETTLING
+
+def test_stored_sweep_unsettled_point_fails(sweep):
+    # 9.991 uA in the early window against 9.989 uA at the end: 200 ppm
+    with pytest.raises(RuntimeError, match=re.escape("not settled at 27 C: branch 0 moved 200.2 ppm")):
+        sweep("held_points_unsettled.txt")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settling_reports_the_largest_change_in_either_order(order):
+    early = np.array([10.00005e-6, 10e-6, 9.99992e-6])[::order]
+    final = np.array([10e-6, 10e-6, 10e-6])
+    assert holdcode.check_settled(TEMPS, early, final) == pytest.approx(8.0, rel=1e-3)
+    assert holdcode.check_settled(TEMPS, -early, -final) == pytest.approx(8.0, rel=1e-3)
+
+
+def test_settling_bound_and_garbled_input():
+    with pytest.raises(RuntimeError, match="moved 12.0 ppm"):
+        holdcode.check_settled([27], [10.00012e-6], [10e-6])
+    assert holdcode.check_settled([27], [10.00012e-6], [10e-6], bound_ppm=20) == pytest.approx(12.0, rel=1e-3)
+    for early, final in (([np.nan], [10e-6]), ([10e-6], [0.0]), ([10e-6, 10e-6], [10e-6])):
+        with pytest.raises(RuntimeError):
+            holdcode.check_settled([27], early, final)
+
+
+def test_the_sweep_deck_measures_both_windows():
+    text = holdcode.sweep_deck("header.spice", "cells.spice", 32, TEMPS, "option temp = $point")
+    assert "tran 20n 50u 0 100n uic" in text
+    assert "meas tran i0 avg i(vl0) from=45u to=50u" in text
+    assert "meas tran early0 avg i(vl0) from=35u to=40u" in text

@@ -83,6 +83,7 @@ def test_a_frequency_off_the_grid_is_not_interpolated():
 def test_figures_of_the_known_answer_files():
     result = output_ac.figures(CASES, 0.3)
     assert result["iout"] == pytest.approx(10e-6, rel=1e-9)
+    assert result["apart"] == pytest.approx(0.1, abs=1e-6)
     assert result["rout"] == pytest.approx(100e6, rel=1e-6)
     assert result["psrr"] == pytest.approx([20 * math.log10(5e-3), 20 * math.log10(0.5), 0.0, -40.0], abs=1e-6)
     assert result["psrr_worst"] == pytest.approx((0.0, 1e6), abs=1e-6)
@@ -136,6 +137,8 @@ def test_frequency_names():
 
 @pytest.mark.parametrize("name, old, new, error", [
     ("op_0v3", " 1.0000000000e-05", " 7.4000000000e-08", "not the started reference"),
+    ("op_0v3", " 4.5130000000e-01", " 4.6130000000e-01", "out of regulation at 0.3 V load"),
+    ("op_0v3", " 4.5120000000e-01", " 1.0000000000e-02", "core not started"),
     ("rout_0v3", "-9.9999000012e-09", " 9.9999000012e-09", "not positive"),
     ("rout_0v3", "-9.9999000012e-09", " nan", "not finite"),
     ("rout_0v3", "real(i(vl0))", "i(vl0)", "no vector real"),
