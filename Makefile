@@ -105,7 +105,8 @@ tc-stepped: logic layout
 
 # CROSSINGS
 # Each block's shortest bench, and the whole circuit's, at the crossings of the ranges (scripts/corner_grid.py).
-# Outside CI; the results go into the notes on recorded runs.
+# Outside CI; the results go into the notes on recorded runs. Every command runs, and a missed row fails the
+# target at the end.
 GRID := build/crossings
 .PHONY: crossings-sweep
 
@@ -113,13 +114,15 @@ crossings-sweep: logic layout
 	for config in klarefcal_crossings kr_amp kr_core_mirror kr_trim_dac kr_pnp_array kr_res_array; do \
 	  python3 scripts/corner_grid.py signoff/$$config.toml $(GRID)/$$config.toml > /dev/null || exit 1; \
 	done
-	signoff sim $(GRID)/klarefcal_crossings.toml loop refcal line startup output_ac -j 6
-	signoff sim $(GRID)/klarefcal_crossings.toml startup_ramp --at ramp_us=1,1000 -j 6
-	signoff sim $(GRID)/kr_amp.toml gain -j 6
-	signoff sim $(GRID)/kr_core_mirror.toml mirror -j 6
-	signoff sim $(GRID)/kr_trim_dac.toml dac -j 6
-	signoff sim $(GRID)/kr_pnp_array.toml pnp -j 6
-	signoff sim $(GRID)/kr_res_array.toml res -j 6
+	@status=0; \
+	signoff sim $(GRID)/klarefcal_crossings.toml loop refcal line startup output_ac -j 6 || status=1; \
+	signoff sim $(GRID)/klarefcal_crossings.toml startup_ramp --at ramp_us=1,1000 -j 6 || status=1; \
+	signoff sim $(GRID)/kr_amp.toml gain -j 6 || status=1; \
+	signoff sim $(GRID)/kr_core_mirror.toml mirror -j 6 || status=1; \
+	signoff sim $(GRID)/kr_trim_dac.toml dac -j 6 || status=1; \
+	signoff sim $(GRID)/kr_pnp_array.toml pnp -j 6 || status=1; \
+	signoff sim $(GRID)/kr_res_array.toml res -j 6 || status=1; \
+	exit $$status
 
 # DATASHEET
 .PHONY: datasheet-plots

@@ -76,10 +76,11 @@ end
 
 # SETTLING
 # Each point is a transient from the supply ramp, averaged over its last 5 us. pcas carries about 8 pF behind
-# the 0.44 MOhm of the cascode bias and needs about 40 us to settle within a few ppm, while line regulation is a
-# change of about 0.01 % over the supply range. Every point is therefore averaged 10 us earlier as well, and the
-# two must agree within SETTLE_PPM.
-SETTLE_WINDOWS = ((35, 40), (45, 50))  # us, early and final
+# the 0.44 MOhm of the cascode bias and settles with a time constant of about 4 us from far off, which at
+# ff_hot and 1.62 V leaves 15 ppm on the branch current at 50 us and 1 ppm at 60 us, while line regulation is
+# a change of about 0.01 % over the supply range. Every point is therefore averaged 10 us earlier as well, and
+# the two must agree within SETTLE_PPM.
+SETTLE_WINDOWS = ((45, 50), (55, 60))  # us, early and final
 SETTLE_PPM = 10.0
 
 

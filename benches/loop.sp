@@ -24,7 +24,7 @@ XRES a b e2 ma mb vss kr_res_array
 XAMP vdd vss inp inn y pg dacp dacn cal kr_amp
 XDAC vdd vss dacp dacn pg cal trim5 trim4 trim3 trim2 trim1 trim0 kr_trim_dac
 XSU vdd vss pg kr_startup
-XFLT vdd pg pcas done g0 g1 g2 g3 kr_branch_filter
+XFLT vdd vss pg pcas done g0 g1 g2 g3 kr_branch_filter
 XOUT vdd g0 g1 g2 g3 pcas iout0 iout1 iout2 iout3 kr_out_mirror
 XCAL vdd vss pg x ma mb inp inn cal clk cmp kr_cal_switch
 XWIRE vdd vss pg pcas a b ma mb inp inn x g0 g1 g2 g3 iout0 iout1 iout2 iout3 kr_wire_load

@@ -1,9 +1,15 @@
-.subckt kr_branch_filter vdd pg pcas done g0 g1 g2 g3
+.subckt kr_branch_filter vdd vss pg pcas done g0 g1 g2 g3
 * Each output branch takes its gate from pg through two RC sections to vdd, the second of them its own unit
 * gates, so supply ripple reaches the branch's gate-source voltage only above the corners. The resistors carry
 * no DC current. Their bodies are on vdd, because a body on vss would put half its capacitance from the gate
 * node to vss and cap the rejection near -12 dB. The switch shorts both sections until done, so the
 * calibration sees pg as before and a restart leaves no branch trailing pg.
+
+* DONE
+* The switches are transmission gates: at sf, -25 C and 1.62 V pg sits only 0.67 V above vss, and a PMOS
+* alone left each branch gate trailing pg by tens of microseconds.
+XIDN doneb done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
+XIDP doneb done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS
 
 * branch 0
 XRA0 pg f0 vdd sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 MOhm a section, 2 MOhm in all: 12 pA/rtHz at the output, corners near 40 and 80 kHz
@@ -16,7 +22,8 @@ XCB0a vdd g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58
 XCB0b vdd g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCB0c vdd g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCB0d vdd g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSW0 g0 done pg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of kOhm while done is low, its junctions on vdd
+XSW0 g0 done pg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts where pg is high, its junctions on vdd
+XSN0 g0 doneb pg vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts where pg is low, its junction to vss under 1 fF
 
 * branch 1
 XRA1 pg f1 vdd sky130_fd_pr__res_high_po w=0.35 l=1000
@@ -30,6 +37,7 @@ XCB1b vdd g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58
 XCB1c vdd g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCB1d vdd g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW1 g1 done pg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN1 g1 doneb pg vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * branch 2
 XRA2 pg f2 vdd sky130_fd_pr__res_high_po w=0.35 l=1000
@@ -43,6 +51,7 @@ XCB2b vdd g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58
 XCB2c vdd g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCB2d vdd g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW2 g2 done pg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN2 g2 doneb pg vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * branch 3
 XRA3 pg f3 vdd sky130_fd_pr__res_high_po w=0.35 l=1000
@@ -56,6 +65,7 @@ XCB3b vdd g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58
 XCB3c vdd g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCB3d vdd g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSW3 g3 done pg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN3 g3 doneb pg vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CASCODE GATE
 * pcas is fed through RB's 0.44 MOhm, so a branch whose output opens kicks it through its cascode's

@@ -176,13 +176,18 @@ rows marked open wait for the power-down, ready and watchdog circuits.
    * - The benches cannot see a second, low DC state that a DC sweep continued from -25 C once reached,
        1.5 to 2 % below the power-up transient.
      - medium
-     - DC_STATE_FIX
-     - DC_STATE_RUN
+     - The state is numerical. A DC sweep that exhausts ngspice's 50 iterations a point falls back to gmin
+       and source stepping and drifts off the circuit's state, and an operating point seeded with that
+       state returns to the power-up current. The sweeps keep one settled transient a point, and every
+       point checks that the taps agree within 3 mV and that branch 0 has settled within 10 ppm.
+     - ``make dc-state`` and ``make tc-stepped`` (notes on recorded runs), the regulation and settling
+       checks of tc, line and output_ac
    * - The temperature coefficient is judged without mismatch, while five calibrated samples at tt gave
        52.8 to 99.4 ppm/C.
      - medium
-     - TC_MISMATCH_FIX
-     - TC_MISMATCH_RUN
+     - tc over 20 fixed-seed samples at each locked corner, each calibrated at its own 27 C start-up, with
+       every branch of every sample judged against 150 ppm/C and the mean reported.
+     - tc_mismatch (tc_samples, tc_samples_mean)
    * - At 0.8 MHz the two passes after ready end at about 101 to 104 us, over the 100 us lock row.
      - high
      - Open: the lock budget counts both passes at the slowest clock of a stated range of at least 0.9 to

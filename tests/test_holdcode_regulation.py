@@ -123,6 +123,6 @@ def test_settling_bound_and_garbled_input():
 
 def test_the_sweep_deck_measures_both_windows():
     text = holdcode.sweep_deck("header.spice", "cells.spice", 32, TEMPS, "option temp = $point")
-    assert "tran 20n 50u 0 100n uic" in text
-    assert "meas tran i0 avg i(vl0) from=45u to=50u" in text
-    assert "meas tran early0 avg i(vl0) from=35u to=40u" in text
+    assert "tran 20n 60u 0 100n uic" in text
+    assert "meas tran i0 avg i(vl0) from=55u to=60u" in text
+    assert "meas tran early0 avg i(vl0) from=45u to=50u" in text
