@@ -300,8 +300,23 @@ The cascode bias copies pg
    capacitance did not move it. pcas departed from vdd by 0.33 of the ripple. The cascode bias takes its
    current from pg through XMB1, so the ripple that pg does not follow reaches XMB4's sink, and pcas sits on
    the 0.44 MOhm of RB. The units' drains follow pcas, and at ff_hot the units are close to the edge of
-   saturation. Twelve units from pcas to vdd, about 8 pF, give -40 dB at ff_hot (schematic of the output
-   side, ``signoff sim signoff/klarefcal.toml output_ac``).
+   saturation. Twelve units from pcas to vdd, about 8 pF, give -43 to -45 dB at ff_hot (``signoff sim
+   signoff/klarefcal.toml output_ac``, core extracted, output side schematic).
+
+A PMOS switch cannot short the filter at low pg
+   The first switch across each filter was a PMOS with its gate on done. At sf, -25 C and 1.62 V pg sits
+   0.67 V above vss, about the PMOS threshold, so the switch was hundreds of kOhm and each branch gate
+   trailed pg with a time constant of about 10 us after the core had settled. Start-up there took 27 to
+   39 us instead of 12 to 13 us, and the held-code line bench found branch 0 still moving by 0.47 % at
+   40 us. The switches are now transmission gates driven from done and its inverse, and start-up at that
+   crossing takes 11 to 15 us.
+
+Held-code points settle more slowly
+   The 8 pF on pcas settles through the cascode bias with a time constant of about 4 us, from far off. At
+   30 us the held-code points still carried up to 0.004 % of that settling, which moved line regulation at
+   tt from 0.021 to 0.033 %/V. Each point now runs to 60 us and is averaged over its last 5 us, and the
+   bench fails a point whose branch 0 moved by more than 10 ppm from the window 10 us earlier. At 50 us,
+   ff_hot at 1.62 V with high resistors still moved 15 ppm.
 
 The rejection depends on the gate routes
    The estimated route of each branch gate carries 15 fF to vss in kr_wire_load. That capacitance lets the
@@ -313,8 +328,9 @@ Output stack at 1.62 V and 125 C into 1.1 V
    At the crossing ff_hot_low_lowres the branch carries 11.5 uA and the output at 1.1 V leaves 0.51 V for
    the unit and its cascode. The unit took 0.36 V against a saturation voltage of 0.34 V and the cascode
    0.15 V against 0.20 V, so the cascode was in triode, the output resistance fell to 0.88 MOhm and the
-   rejection was -19.7 dB at 1 kHz and -19.96 dB at 1 MHz, just outside the -20 dB row. Three changes
-   were tried at that crossing and none is kept:
+   rejection was -19.7 dB at 1 kHz and -19.9 dB at 1 MHz, just outside the -20 dB row. The other hot
+   corners at 1.62 V are close behind into 1.1 V (fs at 125 C -20.8 dB, ff at 125 C -22.1 dB, ``make
+   crossings-sweep``). Three changes were tried at the worst crossing and none is kept:
 
    * A cascode of w=40 (two w=20 fingers) gave -21.2 dB, but the output cascode then differs from the
      core's, the two drift apart with the supply through their drain-induced shift, and line regulation

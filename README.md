@@ -14,7 +14,7 @@ amplifier's offset through a 6-bit current DAC.
    MS pulls pg   M1, M2, cascodes     + kr_trim_dac      4 x 10 uA         C_hold on pg
    low until     pg ─► a       b      inp = mb           iout0..iout3      amp_out to pg
    the core      │     │       │      inn = ma           (0.3 to 1.1 V)    input switches
-   is up         │   Q1 +    R0 + Q2                                       Cc open
+   is up         │   Q1 +    R0 + Q2                     +kr_branch_filter Cc open
                  │   R1a/R1b R2a/R2b  amp_out ─────────────────────────►   replica inverter,
                  │   (ma)    (mb)                                          flip-flop ─► cmp
                  └──────────── pg ◄── amp_out            trim[5:0], cal ◄── kr_cal_sar ◄──┘
