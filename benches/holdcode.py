@@ -25,6 +25,11 @@ BITS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 REGULATION_MV = 3.0
 TAP_FLOOR = 0.15  # V; a core that never started leaves both taps at vss, where they agree
 
+# A code held away from the one the calibration found parts the taps by its own trim, as the model bench's end
+# codes do on purpose, so such a sweep widens the bound by one step a code from mid-scale.
+TRIM_STEP_BOUND_MV = 0.45  # above the largest referred step, 0.40 mV at ff_hot and 125 C
+MIDSCALE = 32
+
 # TEMPERATURE STEPS
 # The mismatch samples take 15 C steps, 11 points in place of 31, which cuts each sample's sweep to a third.
 # Against the 5 C sweep their box TC read at most 0.26 ppm/C apart (nominal at each corner and seven samples),
@@ -224,7 +229,15 @@ def check_settled(points, early, final, bound_ppm=SETTLE_PPM, unit=""):
     return float(change.max())
 
 
-def held_points(folder, header, netlist, code, points, set_point, supply="{vdd}", edit=None, unit=""):
+def trim_bound_mv(code):
+    """The regulation bound for a code held deliberately away from a calibration: REGULATION_MV plus the trim."""
+    if not 0 <= int(code) <= 63:
+        raise RuntimeError(f"code {code} is not a 6-bit code")
+    return REGULATION_MV + abs(int(code) - MIDSCALE) * TRIM_STEP_BOUND_MV
+
+
+def held_points(folder, header, netlist, code, points, set_point, supply="{vdd}", edit=None, unit="",
+                bound_mv=REGULATION_MV):
     """The swept points, each branch's current and the largest tap difference in mV, every point regulated."""
     text = sweep_deck(header, netlist, code, points, set_point, supply)
     if edit:
@@ -234,13 +247,13 @@ def held_points(folder, header, netlist, code, points, set_point, supply="{vdd}"
     data = measure.read_wrdata(folder / "sweep_points")
     if data.shape != (len(points), 4 + BRANCHES) or not np.allclose(data[:, 0], points):
         raise RuntimeError(f"sweep_points holds {data.shape}, not the {len(points)} points asked for")
-    apart = check_regulated(data[:, 0], data[:, 1 + BRANCHES], data[:, 2 + BRANCHES], unit=unit)
+    apart = check_regulated(data[:, 0], data[:, 1 + BRANCHES], data[:, 2 + BRANCHES], bound_mv=bound_mv, unit=unit)
     check_settled(data[:, 0], data[:, 3 + BRANCHES], data[:, 1], unit=unit)
     return data[:, 0], [data[:, 1 + b] for b in range(BRANCHES)], apart
 
 
-def held_sweep(folder, header, netlist, code, points, set_point, supply="{vdd}", edit=None):
-    axis, currents, _ = held_points(folder, header, netlist, code, points, set_point, supply, edit)
+def held_sweep(folder, header, netlist, code, points, set_point, supply="{vdd}", edit=None, bound_mv=REGULATION_MV):
+    axis, currents, _ = held_points(folder, header, netlist, code, points, set_point, supply, edit, bound_mv=bound_mv)
     return axis, currents
 
 

@@ -330,7 +330,7 @@ def transistor_points(folder, netlist, code, temps, supply, plant=""):
     """Branch currents of the whole circuit with the code held, at each temperature."""
     edit = (lambda text: rec_tc_offset.with_plant(text, plant)) if plant else None
     axis, currents = holdcode.held_sweep(folder, *netlist, code, temps, "option temp = $point",
-                                         supply=f"{supply}", edit=edit)
+                                         supply=f"{supply}", edit=edit, bound_mv=holdcode.trim_bound_mv(code))
     return np.abs(np.array(currents)).T
 
 

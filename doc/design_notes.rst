@@ -169,8 +169,9 @@ Icarus went back in time
 DC sweeps of the closed loop
    A DC temperature sweep of the held-code circuit, continued from point to point, once sat 1.5 to 2 %
    below a transient from power-up at the same temperature. The state is numerical, not a second state of
-   the circuit. Repeated on the extracted core at tt with code 32 (``make dc-state``), the sweep down from
-   125 C sat as much as 4.74 % above power-up (at 45 C), and the sweep up from -25 C 0.22 % below (at 75 C).
+   the circuit. Repeated on the extracted core at tt with code 32, before the branch filters were added
+   (``make dc-state``), the sweep down from 125 C sat as much as 4.74 % above power-up (at 45 C), and the
+   sweep up from -25 C 0.22 % below (at 75 C).
    At 45 C the taps were 0.056 mV apart, against 0.058 mV at power-up, while pg sat 6.9 mV low and node a
    2.1 mV high. An operating point at 45 C seeded with every node of that state returned to the power-up
    current within 2 ppm, and a transient started from it was back within 0.008 % after 5 us.

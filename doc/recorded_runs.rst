@@ -3,8 +3,9 @@ Recorded runs
 
 These runs are too long for CI and are started from the Makefile. Each section names its target and
 says which netlists it simulated. "Extracted" means that kr_pnp_array, kr_res_array, kr_core_mirror,
-kr_trim_dac and kr_amp come from their drawn layouts with capacitance, while kr_startup, kr_out_mirror
-and kr_cal_switch stay schematic and the routes between blocks are the estimates of kr_wire_load.
+kr_trim_dac and kr_amp come from their drawn layouts with capacitance, while kr_startup, kr_branch_filter,
+kr_out_mirror and kr_cal_switch stay schematic and the routes between blocks are the estimates of
+kr_wire_load.
 
 Crossings of the ranges
 -----------------------
@@ -13,48 +14,51 @@ Crossings of the ranges
 configuration at fifteen corners (scripts/corner_grid.py) and runs every bench of each at all of them:
 tt, slow and cold at 1.62 V, fast and hot at 1.62 V, each of those two with the three resistor and
 capacitor corners, and sf and fs at -25 and 125 C and at 1.62 and 1.98 V. The resistor corners are
-nominal where no suffix is given. The whole circuit was run once, on the extracted blocks, before the
-hold node of kr_amp was shielded (see the design notes). The calibrated codes of refcal and line carry
-the shift of about one LSB that the node then gave, which moves the output current by less than 0.5 %.
-The loop and start-up benches do not use the calibration mode. Loop, start-up and line were repeated at
-all fifteen corners after the shielding, and every figure in the table stayed within 0.1 degree, 0.1 us
-and 0.001 %/V.
+nominal where no suffix is given. The table comes from one run of the target on the extracted blocks, with
+the branch filters and transmission-gate switches of the current circuit. The phase margin is the lower of
+the loop's two states (filters in, and shorted as before done), and the supply rejection is the worse of
+the two loads at 1 MHz.
 
-=====================  ======  ======  ============  =======  ==========  ============  ============
-Corner                 PM deg  Amp dB  iout uA       Line     Start-up    Ramp 1 us     Ramp 1 ms
-                                                     %/V      us          us            us
-=====================  ======  ======  ============  =======  ==========  ============  ============
-tt                     81.8    94.3    9.98-9.99     0.021    12.8-13.1   15.1-35.6     0-0.65
-ss, -25 C, 1.62 V      82.9    95.5    10.03-10.05   0.014    12.4-13.0   4.1-5.9       0-0.15
-  low resistors        78.4    97.4    11.76-11.77   0.024    11.7-12.3   2.2-5.0       0
-  high resistors       87.0    93.8    8.82-8.83     0.010    12.9-14.0   5.5-7.1       0-0.45
-ff, 125 C, 1.62 V      83.9    91.2    9.82-9.88     0.010    13.8-14.2   2.9-5.8       0-0.85
-  low resistors        78.6    92.6    11.48-11.58   0.022    12.9-13.8   3.6-4.9       0-0.45
-  high resistors       88.3    89.8    8.64-8.68     0.003    15.2-15.6   6.5-19.8      0-1.35
-sf, -25 C, 1.62 V      85.5    95.6    9.89-9.90     0.003    12.4-13.3   4.7-5.9       0-0.35
-sf, -25 C, 1.98 V      84.8    95.7    9.89-9.90     0.003    12.5-12.7   6.2-16.2      0-0.55
-sf, 125 C, 1.62 V      83.1    93.3    9.87-9.90     0.017    13.2-13.6   5.9-28.7      0-0.65
-sf, 125 C, 1.98 V      84.4    93.3    9.84-9.85     0.018    13.3-13.8   6.9-44.7      0-0.85
-fs, -25 C, 1.62 V      77.9    94.6    9.95-9.97     0.022    12.1-12.9   5.5-8.3       0-0.45
-fs, -25 C, 1.98 V      84.2    94.7    10.01-10.02   0.019    12.9-13.1   7.6-18.1      0-0.65
-fs, 125 C, 1.62 V      85.0    80.3    9.88-9.96     0.032    14.4-14.6   4.7-6.0       0-0.95
-fs, 125 C, 1.98 V      86.8    80.4    9.94-9.96     0.032    14.7-14.9   6.4-7.4       0.15-1.25
-=====================  ======  ======  ============  =======  ==========  ============  ============
+=====================  ======  ======  ============  =======  ==========  ============  ============  =======
+Corner                 PM deg  Amp dB  iout uA       Line     Start-up    Ramp 1 us     Ramp 1 ms     PSRR
+                                                     %/V      us          us            us            dB
+=====================  ======  ======  ============  =======  ==========  ============  ============  =======
+tt                     74.8    94.3    9.98-9.99     0.021    12.8-16.4   5.5-21.1      0-0.85        -37.2
+ss, -25 C, 1.62 V      77.8    95.5    9.99-10.00    0.014    11.6-15.1   4.0-6.3       0-0.31        -35.4
+  low resistors        73.6    97.4    11.70-11.72   0.024    11.8-14.2   3.7-5.6       0             -37.2
+  high resistors       81.7    93.8    8.78-8.79     0.009    12.2-15.6   4.7-6.6       0-0.75        -32.3
+ff, 125 C, 1.62 V      75.8    91.2    9.82-9.88     0.010    13.7-19.1   5.4-10.2      0-1.23        -22.1
+  low resistors        71.0    92.6    11.48-11.59   0.019    12.8-17.8   4.7-9.2       0-0.65        -19.9
+  high resistors       79.9    89.8    8.64-8.68     0.003    14.3-20.1   5.4-11.3      0-1.75        -23.3
+sf, -25 C, 1.62 V      79.4    95.6    9.89-9.90     0.003    11.1-15.0   3.3-6.2       0-0.45        -34.2
+sf, -25 C, 1.98 V      78.6    95.7    9.89-9.90     0.003    12.2-14.8   7.5-30.8      0-0.65        -36.6
+sf, 125 C, 1.62 V      75.5    93.3    9.87-9.90     0.017    13.6-17.8   4.4-12.5      0-0.85        -25.7
+sf, 125 C, 1.98 V      76.6    93.3    9.89-9.90     0.017    13.1-17.4   7.0-18.9      0-1.12        -37.6
+fs, -25 C, 1.62 V      71.6    94.6    9.95-9.97     0.022    13.1-16.6   4.4-8.2       0-0.65        -31.5
+fs, -25 C, 1.98 V      77.2    94.7    9.90-9.91     0.023    12.3-15.4   8.4-26.8      0-0.85        -38.8
+fs, 125 C, 1.62 V      77.0    80.3    9.83-9.91     0.032    14.2-19.9   5.8-11.4      0-1.35        -20.8
+fs, 125 C, 1.98 V      79.1    80.4    9.89-9.91     0.032    13.8-19.2   4.4-12.3      0-1.65        -43.0
+=====================  ======  ======  ============  =======  ==========  ============  ============  =======
 
-* Every case meets the specification's limits: phase margin at least 50 degrees (worst 77.9), output
-  current 7.5 to 12.5 uA into 0.3 V and 1.1 V (8.64 to 11.77), line regulation at most 0.5 %/V (worst
+* Every case meets the specification's limits: phase margin at least 50 degrees (worst 71.0), output
+  current 7.5 to 12.5 uA into 0.3 V and 1.1 V (8.64 to 11.72), line regulation at most 0.5 %/V (worst
   0.032), and start-up within 100 us at codes 000000, 100000 and 111111 on ramps of 10 us, 1 us and 1 ms
-  (worst 44.7 us after a 1 us ramp).
+  (worst 30.8 us after a 1 us ramp).
+* The supply rejection at 1 MHz misses the -20 dB row of our own at ff, 125 C, 1.62 V with low
+  resistors, -19.9 dB into 1.1 V, and the other hot corners at 1.62 V come within 3.3 dB of it, always
+  into 1.1 V. There the output stack has about 0.5 V for two devices (design notes, "Output stack at
+  1.62 V and 125 C into 1.1 V"). Into 0.3 V every corner is at -31.5 dB or better.
 * The amplifier's own gain is lowest at fs and 125 C, 80.3 dB against the 80 dB that line regulation
   needs. It was 60 dB there in the first cut, before the taps moved to 0.6 VBE.
-* The start-up figures of the ramp rows are measured from the ramp's end, clipped at zero. A 1 us ramp
-  is the slowest case, up to 44.7 us at sf, 125 C and 1.98 V. Why it is slower there than on the 10 us
-  ramp was not investigated.
+* Against the sweep made before the branch filters, the phase margin fell by up to 13 degrees in the
+  state before done, where the sixteen filter capacitors hang on pg, and the start-up on the 10 us ramp
+  takes up to 6 us longer. The start-up figures of the ramp rows are measured from the ramp's end,
+  clipped at zero.
 * The block benches, run at the same fifteen corners on the extracted blocks: kr_amp's open-loop gain
   (benches/amp_gain.sp) is 93.2 to 105.3 dB, lowest at fs and 125 C. The core mirror's branch ratio is
-  1 to the printed digit everywhere. The trim DAC's carry DNL is within -0.033 LSB, and its LSB current
-  spans 3.83 nA (fs, 125 C) to 6.59 nA (sf, -25 C). The PNP array's delta-VBE is 101.0 to 101.2 % of
-  VT ln 8, and the resistor array's tap ratio is 0.6 to the printed digit with R0 from 9.05 to 13.14 kOhm.
+  1 to the printed digit everywhere. The trim DAC's carry DNL is within -0.031 LSB. The PNP array's
+  delta-VBE is 101.0 to 101.2 % of VT ln 8, and the resistor array's tap ratio is 0.6 to the printed
+  digit.
 * The five corners of signoff/klarefcal_crossings.toml are taken from this table: sf at -25 C and
   1.62 V, where the first cut oscillated; fs at 125 C and 1.98 V, where its gain collapsed; slow and cold
   with low resistors; and fast and hot at 1.62 V with low and with high resistors.
@@ -264,11 +268,11 @@ The model bench was run at tt on two altered copies of the project, neither of t
 Held code stepped in temperature
 --------------------------------
 
-``make tc-stepped`` runs the rec_tc_stepped command bench at tt on the extracted blocks. It calibrates at
-27 C with the logic, holds the code it found (32), and takes the 31 temperatures from -25 to 125 C three
-times. The power-up column is the tc bench's own sweep, one transient from the supply ramp at each point.
+``make tc-stepped`` runs the rec_tc_stepped command bench at tt on the extracted blocks, with the branch
+filters and the 60 us points of the current held-code sweep. It calibrates at 27 C with the logic, holds
+the code it found (32), and takes the 31 temperatures from -25 to 125 C three times. The power-up column is the tc bench's own sweep, one transient from the supply ramp at each point.
 The stepped columns walk up from -25 C and down from 125 C. Their first point is the power-up one, and each
-later point is a 30 us transient at the new temperature that starts from the last point's end state. Every
+later point is a 60 us transient at the new temperature that starts from the last point's end state. Every
 node voltage of the circuit is given as ``.ic`` without ``uic``, so the operating point at the new
 temperature starts with each node where the last point left it, and the transient then releases them. We
 continued by transient rather than by DC sweep because a DC sweep with ngspice's defaults drifts off the
@@ -282,8 +286,8 @@ Temperature C  Power-up uA     Stepped up uA   Stepped down uA
 25             9.98743         9.98743         9.98743
 50             9.99516         9.99516         9.99516
 75             9.98463         9.98463         9.98463
-100            9.95700         9.95700         9.95700
-125            9.91355         9.91355         9.91355
+100            9.95701         9.95701         9.95701
+125            9.91356         9.91356         9.91356
 =============  ==============  ==============  ==============
 
 * The three paths agree to the six printed digits at all 31 points and on all four branches, and give the

@@ -126,3 +126,20 @@ def test_the_sweep_deck_measures_both_windows():
     assert "tran 20n 60u 0 100n uic" in text
     assert "meas tran i0 avg i(vl0) from=55u to=60u" in text
     assert "meas tran early0 avg i(vl0) from=45u to=50u" in text
+
+
+# CODES HELD AWAY FROM A CALIBRATION
+
+def test_the_bound_widens_by_one_step_a_code():
+    assert holdcode.trim_bound_mv(32) == holdcode.REGULATION_MV
+    assert holdcode.trim_bound_mv(0) == pytest.approx(holdcode.REGULATION_MV + 32 * 0.45)
+    assert holdcode.trim_bound_mv(63) == pytest.approx(holdcode.REGULATION_MV + 31 * 0.45)
+    for code in (-1, 64):
+        with pytest.raises(RuntimeError, match="6-bit"):
+            holdcode.trim_bound_mv(code)
+
+
+def test_a_wider_bound_passes_a_point_the_default_fails():
+    with pytest.raises(RuntimeError, match="out of regulation"):
+        holdcode.check_regulated([27], [0.4431], [0.4331])
+    assert holdcode.check_regulated([27], [0.4431], [0.4331], bound_mv=holdcode.trim_bound_mv(0)) == pytest.approx(10)
