@@ -45,7 +45,9 @@ Compensation is Cc = 4.6 pF (four cap_mim_m3_1 units of 24 x 24 um) in series wi
 of res_high_po. A transmission gate on the output side opens the branch while cal is high, so the open
 branch hangs on dacp alone. A lone PMOS there is off wherever pg sits below its threshold (sf, -25 C,
 1.62 V), which leaves the loop uncompensated. The normal-mode load is the hold switch, 1.8 pF of C_hold
-and 15.0 pF of gates on pg at tt, about 17 pF in all, and the loop's feedback factor is 0.6. The figures
+and 15.0 pF of gates on pg at tt, about 17 pF in all, and the loop's feedback factor is 0.6. Until done
+the branch filters' switches add about 6.7 pF of gate capacitors directly and as much again behind their
+1 MOhm sections, and after done the output mirror's 6.7 pF leaves pg behind the filters. The figures
 below, in pF, are the gate and overlap capacitances that ngspice reports at the operating point of the
 loop bench's netlist, every block from its schematic.
 
@@ -146,7 +148,10 @@ Results
 
 All figures are made by ``make amp-char`` with kr_amp and kr_trim_dac from their extracted layouts: every
 bench at the three corners, amp_open again with its inputs at 0.33 V, and 20 fixed-seed mismatch samples
-of amp_offset at each corner and of amp_cmp at tt and ff_hot.
+of amp_offset at each corner and of amp_cmp at tt and ff_hot. They were made before the branch filters were
+added. benches/amp_load.spice now also carries the filters' 32 gate capacitors, which hang on pg until
+done, and ``make amp-char`` has not been rerun with it. The whole circuit's loop, offset and residual rows
+were rerun with the filters (datasheet).
 
 =========================  ==========  ==========  ==========
 Figure                     tt          ss_cold     ff_hot

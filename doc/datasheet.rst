@@ -102,16 +102,17 @@ Characteristics
 ---------------
 
 signoff prints every transistor row of the extracted run as met "on the schematic", because kr_startup,
-kr_out_mirror and kr_cal_switch are not drawn. The five blocks of the core are simulated from their
-extraction in that run.
+kr_branch_filter, kr_out_mirror and kr_cal_switch are not drawn. The five blocks of the core are simulated
+from their extraction in that run. The schematic column was run before the branch filters were added, and
+the rows that they move are marked not rerun.
 
 ==================================================  =================  ===============  ===============  ===============  ========
 Parameter                                           Limit              Schematic        Extracted        Model            Corners
 ==================================================  =================  ===============  ===============  ===============  ========
-Output current, each branch, 0.3 V and 1.1 V        9.5 to 10.5 uA     9.977 to 9.988   9.978 to 9.989   9.989            tt
-Output current, each branch                         7.5 to 12.5 uA     8.740 to 11.58   8.782 to 11.51   8.747 to 11.58   all
-Output-current sigma over mean, 20 samples          at most 1.7 %      not run          0.71 %           not modelled     tt
-Supply current, less the 40 uA delivered            at most 70 uA      38.7 uA          38.7 uA          not modelled     tt
+Output current, each branch, 0.3 V and 1.1 V        9.5 to 10.5 uA     9.977 to 9.988   9.977 to 9.989   9.989            tt
+Output current, each branch                         7.5 to 12.5 uA     8.740 to 11.58   8.781 to 11.51   8.747 to 11.58   all
+Output-current sigma over mean, 20 samples          at most 1.7 %      not run          0.85 %           not modelled     tt
+Supply current, less the 40 uA delivered            at most 70 uA      not rerun        37.8 uA          not modelled     tt
 Supply ramp start to lock and 1 % settling          at most 100 us     80.5 us          80.5 us          not modelled     all
 Box temperature coefficient, -25 to 125 C           at most 150 ppm/C  55.0 to 57.5     55.0 to 57.4     55.9 to 58.5     all
 Box temperature coefficient at typical (stretch)    at most 60 ppm/C   55.0             55.0             56.1             tt
@@ -120,10 +121,18 @@ Line regulation, 1.62 to 1.98 V                     at most 0.5 %/V    0.008 to 
 Model against transistors, largest current error    at most 1 %                         0.20 to 0.68 %                    all
 Residual input offset, 20 samples                   at most 0.5 mV     not run          0.34 mV worst    not modelled     all
 Uncalibrated input offset, sigma of 20 samples      reported           not run          0.92 to 0.93 mV  not modelled     all
-Phase margin of the amplifier loop                  at least 50 deg    80.7 to 87.9     81.3 to 87.1     not modelled     all
-Start-up, 10 us ramp, codes 000000, 100000, 111111  at most 100 us     11.0 to 13.6 us  12.3 to 14.0 us  not modelled     all
-Start-up after ramps of 1 us and 1 ms               at most 100 us     0 to 46.5 us     0 to 40.8 us     not modelled     all
-TC with +-8.5 mV planted at the input pair          at most 150 ppm/C  not run          67.1 to 105.7    not modelled     all
+Phase margin, filters in and shorted                at least 50 deg    not rerun        73.7 to 96.4     not modelled     all
+Start-up, 10 us ramp, codes 000000, 100000, 111111  at most 100 us     not rerun        12.2 to 17.5 us  not modelled     all
+Start-up after ramps of 1 us and 1 ms               at most 100 us     not rerun        0 to 21.1 us     not modelled     all
+TC with +-8.5 mV planted at the input pair          at most 150 ppm/C  not run          67.1 to 99.9     not modelled     all
+Box TC of each branch, 20 samples, own calibration  at most 150 ppm/C  not run          50.4 to 100.2    not modelled     all
+Mean of the same (reported)                         reported           not run          65.7 to 68.0     not modelled     all
+Supply rejection at 1 MHz, after done               at most -20 dB     not run          -32.3 to -44.6   not modelled     all
+Output noise at 1 kHz (estimate from .noise)        at most 30 pA/rtHz not run          22.7 pA/rtHz     not modelled     tt
+20 mV pp at 1 MHz on vdd, branch 0 peak to peak     at most 0.3 %      not run          0.015 to 0.064 % not modelled     all
+Clock running after done, branch 0 peak to peak     at most 0.05 %     not run          < 0.0005 %       not modelled     all
+Other branches while branch 3's line opens          at most 1 %        not run          0.045 to 0.19 %  not modelled     all
+Back within 0.1 % after each edge                   at most 5 us       not run          0 to 2.0 us      not modelled     all
 R1/R0 against the equation 5 optimum                within 0.5 %                        0.22 to 0.28 %                    all
 ==================================================  =================  ===============  ===============  ===============  ========
 
@@ -133,36 +142,59 @@ counted from the ramp's end and clipped at zero. The calibration logic has no fa
 output after reset in its Icarus testbench, and the routed logic has 792 ns of setup slack, 0.15 ns of
 hold slack and no routing violation at the stock flow's slow and fast corners with a 5 % derate.
 
+The rows from the mismatch samples' TC down are our own, not the specification's. Each mismatch sample
+calibrates at its own 27 C start-up and is swept in 15 C steps, whose box TC read within 0.26 ppm/C of the
+5 C sweep on the nominal circuit and seven samples. The mirror and tap mismatch that the calibration cannot
+see spread it from 50 to 100 ppm/C. The model's agreement was taken from ``signoff sim
+signoff/klarefcal.toml model --corner tt,ss_cold,ff_hot`` on the same netlists as the sign-off run.
+
 Fifteen crossings of the ranges beyond the three corners (the skewed processes at both temperature and
 supply ends, and slow-cold and fast-hot at 1.62 V against each resistor corner) were run once with the
 core drawn: every one meets the limits above on the main function, line regulation, phase margin and
-start-up (see the notes on recorded runs). Five of them are kept in signoff/klarefcal_crossings.toml.
+start-up (see the notes on recorded runs). Five of them are kept in signoff/klarefcal_crossings.toml. The
+supply rejection at 1 MHz misses its -20 dB row at one of them, ff at 125 C and 1.62 V with low resistors,
+with -19.9 dB into 1.1 V, where the output stack has about 0.5 V for two devices. The row is listed as
+unmet in signoff/pending.
 
 Output port
 -----------
 
-These figures have no row in the specification. They come from small-signal analyses of branch 0 at the
-operating point of the whole circuit with code 100000 held and all four loads at one voltage (extracted
-core blocks, ``signoff sim signoff/klarefcal.toml output_ac --corner tt,ss_cold,ff_hot``).
+These figures come from small-signal analyses of branch 0 at the operating point of the whole circuit after
+done, with code 100000 held, the branch filters in and all four loads at one voltage (extracted core
+blocks, output_ac in ``signoff run signoff/klarefcal.toml``). Every operating point is checked to regulate,
+with the taps within 0.14 mV of each other.
 
 ===================================================  ==============  ==============  ==============
 Parameter                                            tt              ss_cold         ff_hot
 ===================================================  ==============  ==============  ==============
 Output resistance at 1 Hz, output at 0.3 V           91 MOhm         140 MOhm        40 MOhm
 Output resistance at 1 Hz, output at 1.1 V           43 MOhm         24 MOhm         24 MOhm
-Supply rejection at 1 kHz, (di/dvdd)/iout            -29.7 dB        -29.0 dB        -30.4 dB
-Supply rejection at 1 MHz, (di/dvdd)/iout            +11.6 dB        +15.4 dB        +9.3 dB
-Output-current noise at 1 kHz (estimate)             19 pA/rtHz      15 pA/rtHz      25 pA/rtHz
-Output-current noise at 1 MHz (estimate)             3.9 pA/rtHz     4.8 pA/rtHz     3.9 pA/rtHz
-Output-current noise, 10 Hz to 1 MHz (estimate)      9.0 nA rms      7.7 nA rms      11.3 nA rms
+Supply rejection at 1 kHz, (di/dvdd)/iout            -29.2 dB        -28.3 dB        -29.9 dB
+Supply rejection at 100 kHz                          -5.8 dB         -5.5 dB         -5.2 dB
+Supply rejection at 1 MHz                            -37.2 dB        -32.3 dB        -43.1 dB
+Supply rejection at 10 MHz                           -22.9 dB        -19.2 dB        -25.0 dB
+Worst supply rejection, 10 Hz to 100 MHz             -4.5 dB         -4.1 dB         -4.3 dB
+  at                                                 63 kHz          50 kHz          50 kHz
+Output-current noise at 1 kHz (estimate)             23 pA/rtHz      20 pA/rtHz      28 pA/rtHz
+Output-current noise at 1 MHz (estimate)             1.0 pA/rtHz     1.0 pA/rtHz     1.1 pA/rtHz
+Output-current noise, 10 Hz to 1 MHz (estimate)      3.6 nA rms      3.2 nA rms      4.5 nA rms
 ===================================================  ==============  ==============  ==============
 
 Supply rejection is given in dB of the current's relative change per volt, so -60 dB is 0.1 % of iout per
-volt of supply. At DC it is about -74 dB, which is the line regulation above. It rises from a few hertz,
-and above 0 dB near 1 MHz the current moves by more than its own value per volt of ripple. A supply that
-feeds other blocks should therefore be filtered at the reference, or its ripple kept below about 1 mV at
-1 MHz for 0.4 % of current ripple. The noise figures are estimates from ngspice's .noise on the operating point,
-with the kit's device noise models, and have not been compared with a transient noise run.
+volt of supply. Each figure is the worse of the two loads. Below a few kilohertz the loop holds the core
+current and the branch follows it. Between about 20 and 200 kHz the loop's gain falls while the branch
+filters have not yet closed, and the rejection is worst there, near -4 dB at 50 to 63 kHz. Above that the
+two filter sections take over, and above a few megahertz the output cascode's drain junction to its n-well
+carries the supply into the output. A supply shared with digital blocks is therefore best kept clean below
+200 kHz. In the time domain, 20 mV peak to peak at 1 MHz on vdd moves branch 0 by 0.015 to 0.064 % peak
+to peak after done, and with the clock running and a clean supply it moves by less than 0.0005 % (ripple
+bench). While branch 3's line opens and closes again, the other branches move by at most 0.19 % and are
+back within 0.1 % in 2.0 us (branch_step bench).
+
+The filters' resistors add their thermal noise below the filters' corners, so the noise at 1 kHz is
+23 pA/rtHz at tt against 19 pA/rtHz without them, while the noise above the corners falls. The noise
+figures are estimates from ngspice's .noise on the operating point, with the kit's device noise models,
+and have not been compared with a transient noise run.
 
 The output current changes by 0.11 % between loads of 0.3 V and 1.1 V at tt (refcal bench), which matches
 an average output resistance of about 70 MOhm over that range.
@@ -245,7 +277,10 @@ kr_amp          115.6 x 135.0   15603       input pair and load pair each in two
 Not yet characterised
 ---------------------
 
-- The top level, kr_startup, kr_out_mirror and kr_cal_switch as drawn layout, and the routes between blocks,
-  which are estimated in kr_wire_load.
+- The top level, kr_startup, kr_branch_filter, kr_out_mirror and kr_cal_switch as drawn layout, and the
+  routes between blocks, which are estimated in kr_wire_load. The supply rejection at 1 MHz depends on the
+  capacitance from each branch gate to vss, so it must be judged again on the drawn macro.
+- Power-down, a ready output, a calibration that waits for the core, and behaviour on a stopped clock or a
+  brown-out (signoff/pending).
 - Noise beyond the small-signal estimate. ngspice has no periodic noise analysis, and no transient noise
   run has been made.

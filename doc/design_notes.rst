@@ -119,21 +119,25 @@ Code steps kick pg during the hold
    that follow move it back part of the way, and cal's rising edge moves it by up to 3.6 mV. refcal prints
    the largest move within a calibration interval, from the value just before cal rises, as pg_droop_mv:
 
-   =======  ==========  ==================
-   Corner   Nominal mV  20 samples mV
-   =======  ==========  ==================
-   tt       0.89        0.88 to 7.99
-   ss_cold  0.76        0.53 to 5.84
-   ff_hot   9.74        1.07 to 10.24
-   =======  ==========  ==================
+   =======  ==========  ==================  ==========  ==================
+   Corner   Nominal mV  20 samples mV       Nominal mV  20 samples mV
+            before the branch filters       with the branch filters
+   =======  ==========  ==================  ==========  ==================
+   tt       0.89        0.88 to 7.99        1.00        0.87 to 4.34
+   ss_cold  0.76        0.53 to 5.84        0.91        not run
+   ff_hot   9.74        1.07 to 10.24       5.15        not run
+   =======  ==========  ==================  ==========  ==================
 
-   These come from ``signoff sim signoff/klarefcal.toml refcal --corner tt,ss_cold,ff_hot -j 2``, which
-   also runs the 20 samples at each corner, with the core extracted. Within the second search's interval
-   pg moves by 0.52 to 2.08 mV. The fine second search runs at the re-locked pg and absorbs most of the
-   first search's error, and the residual-offset row is met in the sign-off run, but ff_hot and most
-   samples exceed the 1 mV of the plan's droop budget. The droop has no row in the specification and no
-   entry in signoff/pending. An earlier measure took the end minus the start of each interval after its
-   first microsecond, which left out both kicks and read 0.33 to 0.90 mV on the same runs without
+   The first two columns come from ``signoff sim signoff/klarefcal.toml refcal --corner tt,ss_cold,ff_hot
+   -j 2`` on the circuit before the branch filters, which also ran the 20 samples at each corner, and the
+   last two from the refcal runs of ``signoff run signoff/klarefcal.toml`` on the current circuit, which
+   samples tt only. Both have the core extracted. Until done the filters' sixteen gate capacitors hang on pg
+   through their switches and take some of the kick. Within the second search's interval pg moved by 0.52
+   to 2.08 mV before the filters. The fine second search runs at the re-locked pg and absorbs most of the
+   first search's error, and the residual-offset row is met in the sign-off run (0.34 mV worst), but ff_hot
+   and many samples exceed the 1 mV of the plan's droop budget. The droop has no row in the specification
+   and no entry in signoff/pending. An earlier measure took the end minus the start of each interval after
+   its first microsecond, which left out both kicks and read 0.33 to 0.90 mV on the same runs without
    mismatch.
 
 Loop oscillation at sf, -25 C, 1.62 V
@@ -343,3 +347,9 @@ Output stack at 1.62 V and 125 C into 1.1 V
 
    The cure is a lower saturation voltage for the unit, which needs a wider unit in the core as well as in
    the output, so it waits for a redraw of the core. The row stays open in signoff/pending.
+
+The regulation check and the model's end codes
+   The first sign-off run with the regulation check of the held-code sweeps failed model_agreement at every
+   corner: the model bench holds codes 000000 and 111111 on purpose, and there the taps sit about 10 mV
+   apart, beyond the 3 mV bound. A sweep at a code held away from a calibration now widens the bound by
+   0.45 mV for each code from mid-scale, above the largest referred step (0.40 mV at ff_hot and 125 C).

@@ -77,7 +77,7 @@ rows marked open wait for the power-down, ready and watchdog circuits.
      - The DAC current and the pair's gm both follow the core current, so the referred step moves only
        0.7 to 1.6 % for a 10 % change of core current, and the DAC bias diode holds it flat to +-3 to
        6 % over temperature. On the first cut's schematic a trimmed offset added 9 to 14 ppm/C per mV.
-       With the core extracted, shifts of -8.5 and +8.5 mV give 67.1 to 105.7 ppm/C, worst at ff_hot
+       With the core extracted, shifts of -8.5 and +8.5 mV give 67.1 to 99.9 ppm/C, worst at ff_hot
        with -7.3 mV raw. The case is kept as a row of our own.
      - rec_tc_offset (row tc_planted_offset, threshold shifts of -8.5 and +8.5 mV planted in the bench at
        every corner), ``make tc-planted-offset``

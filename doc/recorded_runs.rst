@@ -78,16 +78,15 @@ Plan targets closed by runs
 Two targets of the plan are not met as written, and the runs below show that neither costs a row.
 
 * The plan budgets 1 mV for the move of pg on C_hold within a calibration interval. refcal prints the
-  largest move within an interval, from the value just before cal rises, as pg_droop_mv. It is 0.76 to
-  9.74 mV without mismatch at the three corners, worst at ff_hot, and up to 10.24 mV in single samples of
-  the 20 at each corner (``signoff sim signoff/klarefcal.toml refcal --corner tt,ss_cold,ff_hot -j 2``,
-  core extracted). The largest move comes when the first search steps the code by 16 and the DAC's gates
-  on pg kick it. The second, fine search runs after the core has re-locked at the first code, and within
-  its interval pg moves by 0.52 to 2.08 mV. The residual offset, read at the final locked point, is at
-  most 0.34 mV over the 20 samples at every corner in the sign-off run (``signoff run
-  signoff/klarefcal.toml``), with the core extracted. At the fifteen crossings pg_droop_mv was taken as
-  the end minus the start of each interval after its first microsecond, which leaves out the kicks, and
-  read at most 0.82 mV (``make crossings-sweep``). It has not been measured there since.
+  largest move within an interval, from the value just before cal rises, as pg_droop_mv. With the branch
+  filters it is 0.91 to 5.15 mV without mismatch at the three corners, worst at ff_hot, and 0.87 to
+  4.34 mV over the 20 samples at tt (``signoff run signoff/klarefcal.toml``, core extracted). Before the
+  filters it was 0.76 to 9.74 mV, and up to 10.24 mV in single samples (design notes, "Code steps kick pg
+  during the hold"). The largest move comes when the first search steps the code by 16 and the DAC's gates
+  on pg kick it. The second, fine search runs after the core has re-locked at the first code, and the
+  residual offset, read at the final locked point, is at most 0.34 mV over the 20 samples at every corner
+  in the same run. At the fifteen crossings without mismatch pg_droop_mv is 0.87 to 2.30 mV (``make
+  crossings-sweep``).
 * The plan asks the start-up to release at 60 to 70 % of the corner's current. startup_release measures
   6.68 uA at tt, 6.63 uA at ss_cold and 6.20 uA at ff_hot, which is 67, 75 and 54 % of each corner's
   output current in refcal (9.99, 8.79 and 11.51 uA), with the return about 21 % lower (5.25, 5.26 and
@@ -157,8 +156,8 @@ search). Shifts of 2.8, 5.6 and 8.5 mV of either sign therefore give raw offsets
 Code, raw offset and residual are read from the calibration transient. The four branches gave the same box
 TC to the printed digit in every run, so one value is listed. Residuals are in mV.
 
-On the current circuit, with the core extracted, the two shifts of the tc_planted_offset row were run by
-``signoff sim signoff/klarefcal.toml rec_tc_offset --corner tt,ss_cold,ff_hot --at plant_mv=-8.5,8.5 -j 2``:
+On the current circuit, with the core extracted, the two shifts of the tc_planted_offset row come from
+``signoff run signoff/klarefcal.toml``:
 
 =======  =========  =======  ====  ========  =========
 Corner   Shift mV   Raw mV   Code  Residual  TC ppm/C
@@ -168,12 +167,13 @@ tt       +8.5       -7.36    9     0.03      83.7
 ss_cold  -8.5       +7.69    62    0.11      68.8
 ss_cold  +8.5       -7.43    4     0.18      67.1
 ff_hot   -8.5       +7.46    51    0.11      86.3
-ff_hot   +8.5       -7.29    13    0.22      105.7
+ff_hot   +8.5       -7.29    14    0.16      99.9
 =======  =========  =======  ====  ========  =========
 
-* The box TC is 67.1 to 105.7 ppm/C against the specification's 150 ppm/C, worst at ff_hot with a raw
-  offset of -7.3 mV.
-* Every residual is at most 0.22 mV.
+* The box TC is 67.1 to 99.9 ppm/C against the specification's 150 ppm/C, worst at ff_hot with a raw
+  offset of -7.3 mV. Before the branch filters the same case calibrated to code 13 and gave 105.7 ppm/C,
+  because the filter capacitors on pg during the search move the kicks a little.
+* Every residual is at most 0.18 mV.
 
 The table below is older. ``make tc-planted-offset`` ran all seven shifts on the first cut, on the
 schematic, and its figures are kept for the slope per mV of offset, which has not been measured again.

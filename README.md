@@ -24,19 +24,22 @@ amplifier's offset through a 6-bit current DAC.
 ## Results
 
 The figures come from two runs at the corners tt (27 C, 1.8 V), ss_cold (-25 C, 1.62 V, high resistors)
-and ff_hot (125 C, 1.98 V, low resistors). The schematic column is `signoff sim` of the benches with
-`--schematic --samples 0`, so it has no mismatch rows. The extracted column is `signoff run
-signoff/klarefcal.toml`, with kr_pnp_array, kr_res_array, kr_core_mirror, kr_trim_dac and kr_amp from
-their drawn layouts with capacitance. kr_startup, kr_out_mirror and kr_cal_switch are not drawn, so signoff
-calls that run's rows met on the schematic. The specification's limits are in
-`signoff/klarefcal.limits.toml`.
+and ff_hot (125 C, 1.98 V, low resistors). The extracted column is `signoff run signoff/klarefcal.toml`,
+with kr_pnp_array, kr_res_array, kr_core_mirror, kr_trim_dac and kr_amp from their drawn layouts with
+capacitance. kr_startup, kr_branch_filter, kr_out_mirror and kr_cal_switch are not drawn, so signoff calls
+that run's rows met on the schematic. The model's agreement comes from `signoff sim signoff/klarefcal.toml
+model --corner tt,ss_cold,ff_hot` on the same netlists. The schematic column is `signoff sim` of the benches
+with `--schematic --samples 0`, run before the branch filters were added. The filters move no DC figure, and
+the rows that they do move (supply current, phase margin, start-up) and the new rows were not rerun on the
+schematic. The specification's limits are in `signoff/klarefcal.limits.toml`, and the rows after the
+specification's are our own in `signoff/klarefcal.toml`.
 
 | Row | Limit | Schematic | Extracted | Model | Where |
 |---|---|---|---|---|---|
-| Output current, each branch into 0.3 V and 1.1 V | 9.5 to 10.5 uA | 9.977 to 9.988 uA | 9.978 to 9.989 uA | 9.989 uA | tt |
-| Output current at every corner | 7.5 to 12.5 uA | 8.740 to 11.58 uA | 8.782 to 11.51 uA | 8.747 to 11.58 uA | all corners |
-| Output-current sigma over mean, 20 samples | at most 1.7 % | not run | 0.71 % | | tt |
-| Supply current, less the 40 uA delivered | at most 70 uA | 38.7 uA | 38.7 uA | | tt |
+| Output current, each branch into 0.3 V and 1.1 V | 9.5 to 10.5 uA | 9.977 to 9.988 uA | 9.977 to 9.989 uA | 9.989 uA | tt |
+| Output current at every corner | 7.5 to 12.5 uA | 8.740 to 11.58 uA | 8.781 to 11.51 uA | 8.747 to 11.58 uA | all corners |
+| Output-current sigma over mean, 20 samples | at most 1.7 % | not run | 0.85 % | | tt |
+| Supply current, less the 40 uA delivered | at most 70 uA | not rerun | 37.8 uA | | tt |
 | Ramp start to lock and 1 % settling | at most 100 us | 80.5 us | 80.5 us | | all corners |
 | Box temperature coefficient, -25 to 125 C | at most 150 ppm/C | 55.0 to 57.5 ppm/C | 55.0 to 57.4 ppm/C | 55.9 to 58.5 ppm/C | all corners |
 | Box temperature coefficient at typical (stretch) | at most 60 ppm/C | 55.0 ppm/C | 55.0 ppm/C | 56.1 ppm/C | tt |
@@ -44,13 +47,25 @@ calls that run's rows met on the schematic. The specification's limits are in
 | Line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.008 to 0.021 %/V | 0.009 to 0.022 %/V | 0.010 to 0.022 %/V | all corners |
 | Model against transistors, largest current error | at most 1 % | | 0.20 to 0.68 % | | all corners |
 | Residual input offset, 20 samples | at most 0.5 mV | not run | 0.34 mV worst | | all corners |
-| Phase margin of the amplifier loop | at least 50 deg | 80.7 to 87.9 deg | 81.3 to 87.1 deg | | all corners |
-| Start-up settling at codes 000000, 100000, 111111 | at most 100 us | 11.0 to 13.6 us | 12.3 to 14.0 us | | all corners |
-| Start-up after 1 us and 1 ms ramps, from the ramp's end | at most 100 us | 0 to 46.5 us | 0 to 40.8 us | | all corners |
-| TC with +-8.5 mV planted at the input pair | at most 150 ppm/C | not run | 67.1 to 105.7 ppm/C | | all corners |
+| Phase margin of the amplifier loop, filters in and shorted | at least 50 deg | not rerun | 73.7 to 96.4 deg | | all corners |
+| Start-up settling at codes 000000, 100000, 111111 | at most 100 us | not rerun | 12.2 to 17.5 us | | all corners |
+| Start-up after 1 us and 1 ms ramps, from the ramp's end | at most 100 us | not rerun | 0 to 21.1 us | | all corners |
+| Box TC of every branch in 20 samples, own 27 C calibration | at most 150 ppm/C | not run | 50.4 to 100.2 ppm/C, means 65.7 to 68.0 | | all corners |
+| TC with +-8.5 mV planted at the input pair | at most 150 ppm/C | not run | 67.1 to 99.9 ppm/C | | all corners |
 | R1/R0 against the equation 5 optimum | within 0.5 % | | 0.22 to 0.28 % | | all corners |
+| Supply rejection at 1 MHz, after done | at most -20 dB | not run | -32.3 to -44.6 dB | | all corners |
+| Output noise at 1 kHz (estimate from .noise) | at most 30 pA/rtHz | not run | 22.7 pA/rtHz | | tt |
+| Branch 0 with 20 mV peak to peak at 1 MHz on vdd, clock stopped | at most 0.3 % peak to peak | not run | 0.015 to 0.064 % | | all corners |
+| Branch 0 with the clock running after done | at most 0.05 % peak to peak | not run | 0.0001 to 0.0004 % | | all corners |
+| Other branches while branch 3's line opens for 15 us | at most 1 % | not run | 0.045 to 0.19 % | | all corners |
+| Back within 0.1 % after each edge of that step | at most 5 us | not run | 0 to 2.0 us | | all corners |
 | Logic bench failures and unknowns after reset | 0 | 0 and 0 | | | RTL, Icarus |
 | Routed logic slack (slow, fast, 5 % derate) | at least 0 ns | setup 792 ns, hold 0.15 ns | | | stock flow |
+
+One row of our own is not met. At the crossing of ff, 125 C and 1.62 V with low resistors the supply
+rejection at 1 MHz into 1.1 V is -19.9 dB against -20 dB, because the output stack has about 0.5 V for two
+devices there. Three changes were tried and dropped, and the row stands in `signoff/pending` (design notes,
+"Output stack at 1.62 V and 125 C into 1.1 V").
 
 The lock time is set by the bench and the logic rather than by the core. The bench releases the logic's
 reset at 11 us, and done rises 70 clocks later, at 80.5 us at every corner. The core is within 1 % of its
@@ -60,11 +75,16 @@ refcal --corner tt,ss_cold,ff_hot`, core extracted).
 The model column is the model bench of the extracted run: model/klarefcal.va fitted to block runs at each
 corner and run in ngspice through OpenVAF.
 
+The 20 mismatch samples of the output-current row are not those of earlier runs, because every device added
+to the netlist moves the order of the draws. They give 0.85 % here against 0.71 % before the branch filters,
+and 60 samples of the earlier circuit gave 0.81 % (notes on recorded runs).
+
 Each drawn block also passes Magic and KLayout DRC and netgen LVS in its own configuration. Fifteen
 crossings of the ranges (sf and fs at both temperature and supply ends, slow-cold and fast-hot at 1.62 V
-against each resistor corner) meet the same limits with the core drawn, and five of them are kept in
-`signoff/klarefcal_crossings.toml`. The datasheet, with its curves and the layout of each block, is
-doc/datasheet.rst, which also gives the output resistance, supply rejection and noise, the calibration timing and the model's equation.
+against each resistor corner) meet the specification's limits with the core drawn, and five of them are
+kept in `signoff/klarefcal_crossings.toml`. The datasheet, with its curves and the layout of each block, is
+doc/datasheet.rst, which also gives the output resistance, supply rejection and noise, the calibration
+timing and the model's equation.
 
 ## Set-up and use
 
@@ -90,8 +110,8 @@ short of a pass until they are closed.
 
 | Configuration | Judges |
 |---|---|
-| signoff/klarefcal.toml | Every row of the specification at tt, ss_cold and ff_hot, on the drawn blocks' extraction, and the planted faults |
-| signoff/klarefcal_crossings.toml | The main function, line regulation, phase margin, amplifier gain and start-up at five crossings of the ranges that the locked corners miss |
+| signoff/klarefcal.toml | Every row of the specification at tt, ss_cold and ff_hot, on the drawn blocks' extraction, the rows of our own on the output port and the TC of mismatch samples, and the planted faults |
+| signoff/klarefcal_crossings.toml | The main function, line regulation, phase margin, amplifier gain, start-up and supply rejection at five crossings of the ranges that the locked corners miss |
 | signoff/kr_pnp_array.toml and the other drawn blocks' | Zero DRC errors, an LVS match and one row on the block alone, and the layout fault |
 
 ## Layout of the project
