@@ -148,3 +148,11 @@ def worst(values):
         raise RuntimeError("no finite values to pick a worst from")
     index = int(np.argmax(np.abs(values)))
     return float(values[index]), index
+
+
+def calibrated_powerup(folder, header, netlist, temps):
+    """The code of a 27 C calibration and the held-code sweep from the supply ramp at each temperature."""
+    code = holdcode.calibrated_code(folder, header, netlist, 27)
+    axis, powerup, apart = holdcode.held_points(folder, header, netlist, code, temps, "option temp = $point",
+                                                unit=" C")
+    return code, axis, np.array(powerup), apart

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -107,13 +106,9 @@ def probes(state, currents):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder, header, netlist, _, _ = holdcode.environment()
     try:
-        code = holdcode.calibrated_code(folder, header, netlist, 27)
-        axis, powerup, _ = holdcode.held_points(folder, header, netlist, code, TEMPS, "option temp = $point",
-                                                unit=" C")
+        code, axis, powerup, _ = held_state.calibrated_powerup(folder, header, netlist, TEMPS)
         print(f"code = {code}")
 
         # SWEEPS AGAINST POWER-UP

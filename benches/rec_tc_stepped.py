@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -26,14 +25,9 @@ def stepped(folder, header, netlist, code, temps):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder, header, netlist, _, _ = holdcode.environment()
     try:
-        code = holdcode.calibrated_code(folder, header, netlist, 27)
-        axis, powerup, apart = holdcode.held_points(folder, header, netlist, code, TEMPS, "option temp = $point",
-                                                    unit=" C")
-        powerup = np.array(powerup)
+        code, axis, powerup, apart = held_state.calibrated_powerup(folder, header, netlist, TEMPS)
         paths = {"up": TEMPS, "down": TEMPS[::-1]}
         results = {}
         for name, temps in paths.items():
