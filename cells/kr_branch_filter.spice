@@ -68,8 +68,9 @@ XSW3 g3 done pg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 XSN3 g3 doneb pg vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CASCODE GATE
-* pcas is fed through RB's 0.44 MOhm, so a branch whose output opens kicks it through its cascode's
-* gate. These hold it to vdd.
+* pcas sits on RB's 0.44 MOhm, and its bias current is a copy of pg. Ripple that pg does not follow moved
+* it by a third of the ripple at 1 MHz, and a branch whose output opens kicks it through its cascode's
+* gate. Twelve units hold it to vdd.
 XCPa vdd pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ strongly inverted at pcas, about 0.6 pF each
 XCPb vdd pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCPc vdd pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
