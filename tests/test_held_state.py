@@ -12,22 +12,22 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_raw_known_answer():
-    names, data = held_state.read_raw(CASES / "held_state.raw")
+    names, data = held_state.read_raw(CASES / "held_state_raw.txt")
     assert names[0] == "time" and names[-1] == "i(vl0)"
     assert data.shape == (2, 15)
     assert data[1, names.index("v(xdut.pg)")] == pytest.approx(1.02576)
     assert data[0, names.index("i(vl0)")] == pytest.approx(9.98743e-06)
 
 
-@pytest.mark.parametrize("case", ["held_state_short.raw", "held_state_complex.raw", "held_state_nan.raw",
-                                  "no_such_state.raw", "wr_good.txt"])
+@pytest.mark.parametrize("case", ["held_state_short_raw.txt", "held_state_complex_raw.txt", "held_state_nan_raw.txt",
+                                  "no_such_state_raw.txt", "wr_good.txt"])
 def test_raw_garbled_fails(case):
     with pytest.raises(RuntimeError):
         held_state.read_raw(CASES / case)
 
 
 def test_state_keeps_the_circuits_nodes_only():
-    names, data = held_state.read_raw(CASES / "held_state.raw")
+    names, data = held_state.read_raw(CASES / "held_state_raw.txt")
     state = held_state.node_state(names, data[-1])
     assert state["xdut.pg"] == pytest.approx(1.02576)
     assert state["xdut.xcore_m.s1"] == pytest.approx(1.43748)
@@ -37,7 +37,7 @@ def test_state_keeps_the_circuits_nodes_only():
 
 
 def test_state_without_a_probe_fails():
-    names, data = held_state.read_raw(CASES / "held_state_no_pg.raw")
+    names, data = held_state.read_raw(CASES / "held_state_no_pg_raw.txt")
     with pytest.raises(RuntimeError, match="pg"):
         held_state.node_state(names, data[-1])
 

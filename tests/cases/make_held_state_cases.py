@@ -30,10 +30,10 @@ def raw(names, rows, flags="real", points=None):
 
 
 # STATES
-(HERE / "held_state.raw").write_text(raw(NAMES, ROWS))
-(HERE / "held_state_short.raw").write_text(raw(NAMES, ROWS, points=3))  # one point fewer than it says
-(HERE / "held_state_complex.raw").write_text(raw(NAMES, ROWS, flags="complex"))
-(HERE / "held_state_nan.raw").write_text(raw(NAMES, ROWS).replace("9.987440000000000e-06", "nan"))
+(HERE / "held_state_raw.txt").write_text(raw(NAMES, ROWS))
+(HERE / "held_state_short_raw.txt").write_text(raw(NAMES, ROWS, points=3))  # one point fewer than it says
+(HERE / "held_state_complex_raw.txt").write_text(raw(NAMES, ROWS, flags="complex"))
+(HERE / "held_state_nan_raw.txt").write_text(raw(NAMES, ROWS).replace("9.987440000000000e-06", "nan"))
 without_pg = [k for k, (name, _) in enumerate(NAMES) if name != "v(xdut.pg)"]
-(HERE / "held_state_no_pg.raw").write_text(raw([NAMES[k] for k in without_pg], [[row[k] for k in without_pg]
+(HERE / "held_state_no_pg_raw.txt").write_text(raw([NAMES[k] for k in without_pg], [[row[k] for k in without_pg]
                                                                                 for row in ROWS]))
