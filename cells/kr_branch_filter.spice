@@ -17,8 +17,8 @@ XCA0a vdd f0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58
 XCA0b vdd f0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCA0c vdd f0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCA0d vdd f0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRB0 f0 g0 vdd sky130_fd_pr__res_high_po w=0.35 l=1000
-XCB0a vdd g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRB0 f0 g0 vdd sky130_fd_pr__res_high_po w=0.35 l=1000 $ second section, equal to the first
+XCB0a vdd g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four more beside the branch's own four units, so the gate holds about 3.8 pF to vdd
 XCB0b vdd g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCB0c vdd g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCB0d vdd g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
