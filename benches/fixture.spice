@@ -8,15 +8,18 @@ VDD vdd_src 0 PWL(0 0 10u {vdd})
 RDD vdd_src vdd 2
 VSS vss 0 0
 
-* CLOCK AND RESET
-* 1 MHz with 5 ns edges and reset released after the ramp, each through 1 kOhm
-VCK ck_src 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
+* CLOCK, RESET AND ENABLE
+* clk_mhz with 5 ns edges and reset released after the ramp, each through 1 kOhm. en is tied to the
+* supply, as a chip that keeps the bias on would tie it.
+.param clk_mhz=1
+VCK ck_src 0 PULSE(0 {vdd} {0.5u/clk_mhz} 5n 5n {1u/clk_mhz/2 - 5n} {1u/clk_mhz})
 RCK ck_src clk 1k
 VRS rs_src 0 PWL(0 0 11u 0 11.005u {vdd})
 RRS rs_src rst_n 1k
+REN vdd en 1k
 
-XSAR vdd vss clk rst_n cmp l5 l4 l3 l2 l1 l0 lcal ldone kr_cal_sar_cosim
-XDUT vdd vss iout0 iout1 iout2 iout3 trim5 trim4 trim3 trim2 trim1 trim0 cal clk cmp done klarefcal
+XSAR vdd vss clk rst_n cmp ready l5 l4 l3 l2 l1 l0 lcal ldone kr_cal_sar_cosim
+XDUT vdd vss iout0 iout1 iout2 iout3 trim5 trim4 trim3 trim2 trim1 trim0 cal clk cmp done en ready klarefcal
 
 * CODE HOLD
 * The logic drives trim, cal and done through RA. A held-code sweep alters RA open and RH to 1 kOhm,

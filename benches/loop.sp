@@ -11,6 +11,7 @@ RT1 trim1 0 1k
 RT0 trim0 0 1k
 RCAL cal 0 1k
 RCLK clk 0 1k
+REN vdd en 1k
 
 * done high first, the locked state with the branch filters in, then low, with them shorted as
 * before and during the calibration
@@ -21,12 +22,13 @@ RDONE dn done 1k
 XCORE_M vdd vss pg pcas a b kr_core_mirror
 XPNP a e2 vss kr_pnp_array
 XRES a b e2 ma mb vss kr_res_array
-XAMP vdd vss inp inn y pg dacp dacn cal kr_amp
-XDAC vdd vss dacp dacn pg cal trim5 trim4 trim3 trim2 trim1 trim0 kr_trim_dac
-XSU vdd vss pg kr_startup
+XAMP vdd vss inp inn y pg dacp dacn cal_a kr_amp
+XDAC vdd vss dacp dacn pg cal_a trim5 trim4 trim3 trim2 trim1 trim0 kr_trim_dac
+XSU vdd vss pg en good clk_ok ready up kr_startup
+XSG vdd vss pg en good kr_supply_good
 XFLT vdd vss pg pcas done g0 g1 g2 g3 kr_branch_filter
 XOUT vdd g0 g1 g2 g3 pcas iout0 iout1 iout2 iout3 kr_out_mirror
-XCAL vdd vss pg x ma mb inp inn cal clk cmp kr_cal_switch
+XCAL vdd vss pg x ma mb inp inn cal clk cmp cal_a clk_ok up kr_cal_switch
 XWIRE vdd vss pg pcas a b ma mb inp inn x g0 g1 g2 g3 iout0 iout1 iout2 iout3 kr_wire_load
 
 * INJECTION

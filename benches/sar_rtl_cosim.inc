@@ -4,12 +4,18 @@ Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 Rclk clk_src clk 1k
 Vrst rst_src 0 pwl(0 0 11u 0 11.005u {vdd})
 Rrst rst_src rst_n 1k
-* Comparator script that gives 101101 from the first pass and 101110 from the fine pass
-Vcmp cmp_src 0 pwl(0 0 30u 0 30.5u {vdd} 34u {vdd} 34.5u 0 38u 0 38.5u {vdd} 46u {vdd}
-+ 46.5u 0 50u 0 50.5u {vdd} 73u {vdd} 73.5u 0 77u 0 77.5u {vdd})
+* ready rises at 14.2 us, falls for 3 us in the first search (a restart), for 1.9 us in the
+* search that follows and for 1 us after done (both ignored)
+Vready ready_src 0 pwl(0 0 14.2u 0 14.205u {vdd} 35.2u {vdd} 35.205u 0 38.2u 0 38.205u {vdd}
++ 58.2u {vdd} 58.205u 0 60.1u 0 60.105u {vdd} 104.7u {vdd} 104.705u 0 105.7u 0 105.705u {vdd})
+Rready ready_src ready 1k
+* Comparator script that gives 101101 from the first pass and 101110 from the fine pass of the
+* search after the restart
+Vcmp cmp_src 0 pwl(0 0 51u 0 51.2u {vdd} 55u {vdd} 55.2u 0 59u 0 59.2u {vdd} 67u {vdd}
++ 67.2u 0 71u 0 71.2u {vdd} 94u {vdd} 94.2u 0 98u 0 98.2u {vdd})
 Rcmp cmp_src cmp 1k
 
-Xlogic vdd 0 clk rst_n cmp trim5 trim4 trim3 trim2 trim1 trim0 cal done kr_cal_sar_cosim
+Xlogic vdd 0 clk rst_n cmp ready trim5 trim4 trim3 trim2 trim1 trim0 cal done kr_cal_sar_cosim
 
 * LOADS
 Ct5 trim5 0 20f
@@ -27,8 +33,8 @@ Cdone done 0 20f
 
 .control
 set num_threads=1
-save clk trim5 trim4 trim3 trim2 trim1 trim0 cal done
-tran 10n 100u
+save clk ready trim5 trim4 trim3 trim2 trim1 trim0 cal done
+tran 10n 110u
 * Index i of the linearized vectors is at i times 10 ns.
 linearize
 
@@ -52,13 +58,23 @@ let unknown = (mid gt 0) * (v(clk) lt quarter)
 let unknown_outputs = mean(unknown) * length(unknown)
 
 * CODES AND SEQUENCE
-* cal is high from 26.5 to 52.5 us and from 65.5 to 79.5 us, and done rises at 80.5 us.
-let failures = (code[1] ne 32) + (code[2000] ne 32) + (code[3300] ne 48)
-let failures = failures + (code[6000] ne 45) + (code[9500] ne 46) + (code[10000] ne 46)
-let failures = failures + cal_high[2640] + (cal_high[2660] eq 0)
-let failures = failures + (cal_high[5240] eq 0) + cal_high[5260]
-let failures = failures + cal_high[6540] + (cal_high[6560] eq 0)
-let failures = failures + (cal_high[7940] eq 0) + cal_high[7960]
-let failures = failures + done_high[8040] + (done_high[8060] eq 0) + (done_high[10000] eq 0)
+* Clock edges are at 0.5 us past each microsecond, and every point below is 0.3 us from one.
+* The edge at 14.5 us is the first to see ready, so cal rises at 23.5 us. The fall from 35.2 us
+* is seen at three edges and restarts the sequence at 39.5 us, with the first search's code at 4.
+* Counted again from the edge at 38.5 us, cal is high from 47.5 to 73.5 us and from 86.5 to
+* 100.5 us, and done rises at 101.5 us. The first pass decides at 53.5 us and every 4 us after,
+* so the code steps from 48 to 40 and 44 across the short fall from 58.2 us.
+let failures = (code[1] ne 32) + (code[2000] ne 32) + cal_high[2000] + done_high[2000]
+let failures = failures + cal_high[2320] + (cal_high[2380] eq 0) + (code[2620] ne 32)
+let failures = failures + (code[3920] ne 4) + (cal_high[3920] eq 0)
+let failures = failures + (code[3980] ne 32) + cal_high[3980] + cal_high[4720]
+let failures = failures + (cal_high[4780] eq 0) + (code[5620] ne 48)
+let failures = failures + (code[5920] ne 40) + (code[6220] ne 44) + (cal_high[6220] eq 0)
+let failures = failures + (cal_high[7320] eq 0) + cal_high[7380] + (code[7380] ne 45)
+let failures = failures + cal_high[8620] + (cal_high[8680] eq 0) + (code[8680] ne 45)
+let failures = failures + (cal_high[10020] eq 0) + cal_high[10080]
+let failures = failures + done_high[10120] + (done_high[10180] eq 0) + (code[10180] ne 46)
+let failures = failures + (done_high[10620] eq 0) + (code[10620] ne 46)
+let failures = failures + (done_high[11000] eq 0) + (code[11000] ne 46) + cal_high[11000]
 print failures unknown_outputs
 .endc

@@ -24,6 +24,7 @@ RT0 t0s trim0 1k
 RCAL cal 0 1k
 RDONE done 0 1k
 RCLK clk 0 1k
+REN vdd en 1k
 
 * LOADS
 * every branch into 0.6 V, mid-compliance
@@ -40,7 +41,7 @@ CL1 iout1 0 1p
 CL2 iout2 0 1p
 CL3 iout3 0 1p
 
-XDUT vdd vss iout0 iout1 iout2 iout3 trim5 trim4 trim3 trim2 trim1 trim0 cal clk cmp done klarefcal
+XDUT vdd vss iout0 iout1 iout2 iout3 trim5 trim4 trim3 trim2 trim1 trim0 cal clk cmp done en ready klarefcal
 
 .control
 save v(xdut.xsu.msg) i(vl0) v(xdut.ma) v(xdut.mb)

@@ -12,7 +12,7 @@ Ecopy pgc 0 fix 0 1
 
 * DEVICE UNDER TEST
 * pg also carries C_hold and the gates on pg, as in the whole circuit
-XSU vdd 0 pgc kr_startup
+XSU vdd 0 pgc vdd vdd vdd ready up kr_startup
 XLOAD pgc vdd kr_bench_pg_load
 
 .control

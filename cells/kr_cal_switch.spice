@@ -1,9 +1,44 @@
-.subckt kr_cal_switch vdd vss pg amp_out ma mb inp inn cal clk cmp
-* CONTROL
-XIC1 calb cal vdd vss kr_cs_inv
+.subckt kr_cal_switch vdd vss pg amp_out ma mb inp inn cal clk cmp cal_a clk_ok
+* CLOCK WATCHDOG
+* Each ramp is cleared on one clock level and charged by a copy of the core current on the other, so a
+* clock that stops at either level lets one ramp cross its inverter's threshold.
+* With pg at vdd a ramp whose clock has stopped floats. The clear switch is long so that the copies' leakage
+* lifts the ramp past the threshold, and the keeper then holds it at vdd. With a short switch the ramp
+* rested near 1 V and its inverter drew 8 uA.
+XWI clkn clk vdd vss kr_cs_inv
+XWHP1 high_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series carry one twentieth of a unit, 0.125 uA
+XWHP2 high_ramp pg high_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWHC high_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.47 pF reaches the threshold about 3 us after the last rising edge
+XWHN high_ramp clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears in tens of ns while clk is low, l=1 so it leaks less than the copy
+XWHK high_ramp high_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, a fifth of XWHN
+XWHI high_ok high_ramp vdd vss kr_cs_inv
 
-* The latch is clocked only while cal is high, so the block is quiet after done
-XIK1 clkb clk cal vdd vss kr_cs_nand
+XWLP1 low_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XWHP1
+XWLP2 low_ramp pg low_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWLC low_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ as XWHC
+XWLN low_ramp clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears while clk is high
+XWLK low_ramp low_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, as XWHK
+XWLI low_ok low_ramp vdd vss kr_cs_inv
+
+XWS stuck high_ok low_ok vdd vss kr_cs_nand
+
+* RISE DELAY
+* stuck clears the rise ramp at once. Once the ramp crosses, XWRK pulls it to vdd so that coupling from
+* the clock cannot make clk_ok chatter on the slow crossing. XWRN outdrives the keeper by about twenty.
+XWRP1 rise_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XWHP1
+XWRP2 rise_ramp pg rise_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWRC rise_ramp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF for about 6 us, twice the fall so that a clock stopped at power-up trips first
+XWRN rise_ramp stuck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWRK rise_ramp clk_okb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+XWO1 clk_okb rise_ramp vdd vss kr_cs_inv
+XWO2 clk_ok clk_okb vdd vss kr_cs_inv
+
+* CONTROL
+XIC1 cal_ab cal clk_ok vdd vss kr_cs_nand
+XIC2 cal_a cal_ab vdd vss kr_cs_inv
+
+* The latch is clocked only while cal_a is high, so the block is quiet after done
+XIK1 clkb clk cal_a vdd vss kr_cs_nand
 XIK2 clkg clkb vdd vss kr_cs_inv
 
 * HOLD
@@ -11,14 +46,14 @@ XIK2 clkg clkb vdd vss kr_cs_inv
 * calibration interval at ff_hot without mismatch (refcal pg_droop_mv), most of it when the first trial
 * steps the code by 16 and the DAC's gates kick it. Leakage is small with MS and the hold switch at L = 1 um.
 XCH pg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF beside about 15 pF of gates on pg and 13 pF more behind the branch filters' switches until done: larger lowers the phase margin, smaller raises the kick
-XSHN amp_out calb pg vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ l=1 for leakage, w=6 so its 4 kOhm with pg's gates sits well above the crossing
-XSHP amp_out cal pg vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the loop where pg is high (ff_hot), XSHN where it is low
+XSHN amp_out cal_ab pg vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ l=1 for leakage, w=6 so its 4 kOhm with pg's gates sits well above the crossing
+XSHP amp_out cal_a pg vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the loop where pg is high (ff_hot), XSHN where it is low
 
 * INPUT SWITCHES
 * inp and inn each see one on-switch of the same size, so their charge and resistance match
 XSP mb vdd inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, matches XSN
-XSN ma calb inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ normal: inn on ma
-XSS mb cal inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ calibration: inn on mb
+XSN ma cal_ab inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ normal: inn on ma
+XSS mb cal_a inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ calibration: inn on mb
 
 * SIGN READER
 * The replica of M1 trips where amp_out equals the held pg, against a sink carrying one unit's copy
@@ -28,8 +63,8 @@ XRS rd nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XRR rd amp_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ replica of M1 at its current density
 
 * Outside calibration amp_out equals pg, so rd would rest mid-rail and the inverters behind it would
-* draw crowbar current. rd is held low while cal is low.
-XRK rd calb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outdrives the 0.6 uA replica
+* draw crowbar current. rd is held low while cal_a is low.
+XRK rd cal_ab vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outdrives the 0.6 uA replica
 
 * rd is high when amp_out is low; two inverters square it up
 XIR1 rdb rd vdd vss kr_cs_inv

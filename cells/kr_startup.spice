@@ -1,4 +1,10 @@
-.subckt kr_startup vdd vss pg
+.subckt kr_startup vdd vss pg en good clk_ok ready up
+* POWER-DOWN
+* en low pulls pg to vdd, which turns off every copy of the core current. MS is held off and its
+* pull-up cut, so nothing but leakage flows.
+XIE enb en vdd vss kr_su_inv
+XPD pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of uA against a starved amplifier, off with en high
+XMK msg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds MS off, far stronger than XMU
 * MS pulls pg low while the core is below its release current
 XMS pg msg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1 keeps its leakage off C_hold at ff_hot
 
@@ -11,7 +17,7 @@ XRS vs vss vss sky130_fd_pr__res_high_po w=0.35 l=330 $ threshold over RS sets t
 XMN msg vs vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense, threshold near 0.5 V
 
 * weak pull-up on MS's gate
-XMU msg vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.55 uA at tt, which XMN must sink before MS releases
+XMU msg enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.55 uA at tt, which XMN must sink before MS releases; off with en low
 
 * HYSTERESIS
 * Once released, an extra quarter unit flows into RS and holds XMN on. msg itself is too soft a signal
@@ -22,6 +28,23 @@ XIH1 msgb msg vdd vss kr_su_inv
 XIH2 msgd msgb vdd vss kr_su_inv
 XMH2 h1 msgd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch at vdd, small drop against the copy's
 XMH1 vs pg h1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter unit
+
+* CORE UP AND READY
+* up is high while en is high, vdd is good and the core is above its release (msgb high). Below that the
+* amplifier is kept in its calibration configuration, so only MS drives pg. ready adds the clock watchdog.
+XUN1 un1 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ three in series, each twice the inverter's NMOS
+XUN2 un2 good un1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUN3 upb msgb un2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUP1 upb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the inverter's PMOS
+XUP2 upb good vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUP3 upb msgb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUO up upb vdd vss kr_su_inv
+
+XRN1 rn1 up vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, each twice the inverter's NMOS
+XRN2 readyb clk_ok rn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRP1 readyb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the inverter's PMOS
+XRP2 readyb clk_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRO ready readyb vdd vss kr_su_inv
 .ends kr_startup
 
 .subckt kr_su_inv y a vdd vss

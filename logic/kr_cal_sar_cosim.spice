@@ -1,15 +1,15 @@
-.subckt kr_cal_sar_cosim vdd vss clk rst_n cmp trim5 trim4 trim3 trim2 trim1 trim0 cal done
+.subckt kr_cal_sar_cosim vdd vss clk rst_n cmp ready trim5 trim4 trim3 trim2 trim1 trim0 cal done
 + supply={vdd}
 * The vdd node is not used inside. Thresholds and output levels follow the supply parameter,
 * which defaults to the deck's vdd, so the outputs are at full level while a bench ramps vdd.
 
 * INPUT BRIDGES
-Ain [%vd(cmp vss) %vd(rst_n vss) %vd(clk vss)] [cmp_d rst_n_d clk_d] kr_cal_in
+Ain [%vd(ready vss) %vd(cmp vss) %vd(rst_n vss) %vd(clk vss)] [ready_d cmp_d rst_n_d clk_d] kr_cal_in
 .model kr_cal_in adc_bridge in_low={supply/2} in_high={supply/2} rise_delay=1n fall_delay=1n
 
 * LOGIC
 * Icarus runs the image that make logic compiles.
-Alogic [cmp_d rst_n_d clk_d] [done_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
+Alogic [ready_d cmp_d rst_n_d clk_d] [done_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
 + kr_cal_logic
 .model kr_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/kr_cal_sar_cosim.vvp"]
 

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module kr_cal_sar_cosim (
-    input  logic [2:0] in_bits,   // {cmp, rst_n, clk}
+    input  logic [3:0] in_bits,   // {ready, cmp, rst_n, clk}
     output logic [7:0] out_bits   // {done, cal, trim[5:0]}
 );
 
@@ -10,6 +10,7 @@ module kr_cal_sar_cosim (
       .clk  (in_bits[0]),
       .rst_n(in_bits[1]),
       .cmp  (in_bits[2]),
+      .ready(in_bits[3]),
       .trim (out_bits[5:0]),
       .cal  (out_bits[6]),
       .done (out_bits[7])

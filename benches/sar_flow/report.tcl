@@ -20,5 +20,8 @@ set antenna_nets [check_antennas]
 set report [open $::env(SAR_FLOW_DRC_REPORT)]
 set route_markers [regexp -all {violation type} [read $report]]
 close $report
-puts "route markers $route_markers, antenna nets $antenna_nets"
-puts "violations = [expr {$route_markers + $antenna_nets}]"
+set slew_pins [sta::max_slew_violation_count]
+set capacitance_pins [sta::max_capacitance_violation_count]
+puts "route markers $route_markers, antenna nets $antenna_nets, slew pins $slew_pins,\
+  capacitance pins $capacitance_pins"
+puts "violations = [expr {$route_markers + $antenna_nets + $slew_pins + $capacitance_pins}]"

@@ -1,0 +1,77 @@
+.subckt kr_supply_good vdd vss pg en good
+XIE enb en vdd vss kr_sg_inv
+XSW vde enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+XRT1 vde t1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT2 t1 t2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT3 t2 t3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT4 t3 t4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT5 t4 t5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT6 t5 t6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT7 t6 t7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT8 t7 t8 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT9 t8 t9 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT10 t9 t10 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT11 t10 t11 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT12 t11 t12 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT13 t12 t13 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT14 t13 t14 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT15 t14 t15 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT16 t15 t16 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT17 t16 t17 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT18 t17 x vss sky130_fd_pr__res_high_po w=0.35 l=50
+XHY t2 goodb vde vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+XRA1 x a1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRA2 a1 a2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRA3 a2 a3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRA4 a3 v1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XQ1 vss vss v1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XCV v1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+XRB1 x b1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB2 b1 b2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB3 b2 b3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB4 b3 v2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRC1 v2 c1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRC2 c1 c2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRC3 c2 e2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XQ2a vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2b vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2c vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2d vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2e vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2f vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2g vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+XCT s pg vde vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP1 da v1 s s sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCP2 db v2 s s sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCNA da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCNB db db vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XCNM pm da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCPM pm pm vde vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCPO out2 pm vde vdd sky130_fd_pr__pfet_01v8 w=1.0 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCNO out2 db vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP kp pg vde vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKN kp kp vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XKO out2 kp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLK out2 vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XNA goodb out2 en vdd vss kr_sg_nand
+XIO good goodb vdd vss kr_sg_inv
+.ends kr_supply_good
+
+.subckt kr_sg_inv y a vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends kr_sg_inv
+
+.subckt kr_sg_nand y a b vdd vss
+XN1 y a m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2 m b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends kr_sg_nand
