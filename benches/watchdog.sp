@@ -34,11 +34,11 @@ Vdd_slow vdd_slow 0 {vdd}
 Vdd_fast vdd_fast 0 {vdd}
 Vdd_offh vdd_offh 0 {vdd}
 Vdd_offl vdd_offl 0 {vdd}
-XMAIN vdd_main 0 pgc amp_out tap tap inp_main inn_main cal clk_main cmp_main cal_a_main ok_main kr_cal_switch
-XSLOW vdd_slow 0 pgc amp_out tap tap inp_slow inn_slow cal clk_slow cmp_slow cal_a_slow ok_slow kr_cal_switch
-XFAST vdd_fast 0 pgc amp_out tap tap inp_fast inn_fast cal clk_fast cmp_fast cal_a_fast ok_fast kr_cal_switch
-XOFFH vdd_offh 0 vdd vdd tap tap inp_offh inn_offh cal vdd cmp_offh cal_a_offh ok_offh kr_cal_switch
-XOFFL vdd_offl 0 vdd vdd tap tap inp_offl inn_offl cal 0 cmp_offl cal_a_offl ok_offl kr_cal_switch
+XMAIN vdd_main 0 pgc amp_out tap tap inp_main inn_main cal clk_main cmp_main cal_a_main ok_main vdd kr_cal_switch
+XSLOW vdd_slow 0 pgc amp_out tap tap inp_slow inn_slow cal clk_slow cmp_slow cal_a_slow ok_slow vdd kr_cal_switch
+XFAST vdd_fast 0 pgc amp_out tap tap inp_fast inn_fast cal clk_fast cmp_fast cal_a_fast ok_fast vdd kr_cal_switch
+XOFFH vdd_offh 0 vdd vdd tap tap inp_offh inn_offh cal vdd cmp_offh cal_a_offh ok_offh 0 kr_cal_switch
+XOFFL vdd_offl 0 vdd vdd tap tap inp_offl inn_offl cal 0 cmp_offl cal_a_offl ok_offl 0 kr_cal_switch
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt kr_cal_switch vdd vss pg amp_out ma mb inp inn cal clk cmp cal_a clk_ok
+.subckt kr_cal_switch vdd vss pg amp_out ma mb inp inn cal clk cmp cal_a clk_ok up
 * CLOCK WATCHDOG
 * Each ramp is cleared on one clock level and charged by a copy of the core current on the other, so a
 * clock that stops at either level lets one ramp cross its inverter's threshold.
@@ -34,12 +34,19 @@ XWO1 clk_okb rise_ramp vdd vss kr_cs_inv
 XWO2 clk_ok clk_okb vdd vss kr_cs_inv
 
 * CONTROL
-XIC1 cal_ab cal clk_ok vdd vss kr_cs_nand
-XIC2 cal_a cal_ab vdd vss kr_cs_inv
+* cal_a = (cal and clk_ok) or not up. Until the core is up (en, vdd good, core above its release) the
+* amplifier stays in its calibration configuration with the hold switch open, so only the start-up drives
+* pg. Closing the loop while pg stepped up from vdd kicked dacp through Cc and held the core near 4.8 uA
+* for over 30 us.
+XIC1 calwb cal clk_ok vdd vss kr_cs_nand
+XIC2 cal_a calwb up vdd vss kr_cs_nand
+XIC3 cal_ab cal_a vdd vss kr_cs_inv
 
-* The latch is clocked only while cal_a is high, so the block is quiet after done
-XIK1 clkb clk cal_a vdd vss kr_cs_nand
+* The latch and the sign reader work only while cal is high and the clock alive, so the block is quiet
+* after done and while powered down
+XIK1 clkb clk calwb_n vdd vss kr_cs_nand
 XIK2 clkg clkb vdd vss kr_cs_inv
+XIK3 calwb_n calwb vdd vss kr_cs_inv
 
 * HOLD
 * C_hold and the gates on pg keep pg while the amplifier is a comparator. pg moves by up to 5 mV within a
@@ -60,11 +67,13 @@ XSS mb cal_a inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 XRP nr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter-unit copy for the sink
 XRN nr nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the sink, l=4 so XRS copies it closely
 XRS rd nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XRN, one quarter unit
-XRR rd amp_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ replica of M1 at its current density
+XRR rd amp_out rs vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ replica of M1 at its current density
+XRE rs calwb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds the replica only while it reads; under 1 mV at its 0.6 uA
 
 * Outside calibration amp_out equals pg, so rd would rest mid-rail and the inverters behind it would
-* draw crowbar current. rd is held low while cal_a is low.
-XRK rd cal_ab vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outdrives the 0.6 uA replica
+* draw crowbar current. rd is held low unless cal is high and the clock alive, and XRE cuts the replica
+* then: powered down, amp_out falls to vss and the replica drew 15 uA into XRK.
+XRK rd calwb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outdrives the 0.6 uA replica
 
 * rd is high when amp_out is low; two inverters square it up
 XIR1 rdb rd vdd vss kr_cs_inv

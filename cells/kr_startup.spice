@@ -1,12 +1,13 @@
 .subckt kr_startup vdd vss pg en good clk_ok ready up
 * POWER-DOWN
-* en low pulls pg to vdd, which turns off every copy of the core current. MS is held off and its
-* pull-up cut, so nothing but leakage flows.
-XIE enb en vdd vss kr_su_inv
+* en low pulls pg to vdd, which turns off every copy of the core current, and opens MS's path. The
+* sense then carries nothing, so msg rests high and the block reads as not released: up stays low
+* after en rises until the core has come up through MS again. Holding msg low instead made the block
+* read as released at once, and the loop closed on a pg still at vdd.
 XPD pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of uA against a starved amplifier, off with en high
-XMK msg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds MS off, far stronger than XMU
+XME ms_d en pg vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in series with MS, a few kOhm against MS's tens; l=0.5 for leakage
 * MS pulls pg low while the core is below its release current
-XMS pg msg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1 keeps its leakage off C_hold at ff_hot
+XMS ms_d msg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1 keeps its leakage off C_hold at ff_hot
 
 * SENSE
 * A copy of the core current in RS drives the sense device. Release is near two thirds of the corner's
@@ -17,7 +18,7 @@ XRS vs vss vss sky130_fd_pr__res_high_po w=0.35 l=330 $ threshold over RS sets t
 XMN msg vs vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense, threshold near 0.5 V
 
 * weak pull-up on MS's gate
-XMU msg enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.55 uA at tt, which XMN must sink before MS releases; off with en low
+XMU msg vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.55 uA at tt, which XMN must sink before MS releases; none while powered down, when XMN is off
 
 * HYSTERESIS
 * Once released, an extra quarter unit flows into RS and holds XMN on. msg itself is too soft a signal

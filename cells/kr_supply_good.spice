@@ -1,7 +1,16 @@
 .subckt kr_supply_good vdd vss pg en good
+* SUPPLY-GOOD DETECTOR
+* good is high while vdd is above about 1.5 V (1.45 to 1.51 V at tt, ss_cold and ff_hot), with 60 to 90 mV
+* of hysteresis, and low whenever en is low. A divider scales vdd to x, and two PNP branches from x cross
+* where x reaches a bandgap-like level: below it the one-unit branch's node v1 sits above v2 of the
+* eight-unit branch, above it v2 is higher. The comparator runs on a copy of pg, so a starved core leaves good
+* low, and a stopped core (pg at vdd) gives it no current at all, so XLK's leakage holds out2 low.
+* en low opens the divider at the top, so nothing but leakage flows while powered down.
 XIE enb en vdd vss kr_sg_inv
-XSW vde enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSW vde enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm against the divider's megohms
 
+* DIVIDER: 18 units of 286 kOhm above x, about 0.3 uA at 1.8 V. XHY shorts the top two while good is high,
+* which lifts x and sets the hysteresis.
 XRT1 vde t1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRT2 t1 t2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRT3 t2 t3 vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -20,15 +29,18 @@ XRT15 t14 t15 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRT16 t15 t16 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRT17 t16 t17 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRT18 t17 x vss sky130_fd_pr__res_high_po w=0.35 l=50
-XHY t2 goodb vde vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XHY t2 goodb vde vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a few kOhm across 572 kOhm
 
+* BRANCH A: four units into one PNP
 XRA1 x a1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRA2 a1 a2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRA3 a2 a3 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRA4 a3 v1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XQ1 vss vss v1 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XCV v1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCV v1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF filters the clock and switching kicks off the comparator's input
 
+* BRANCH B: four units to v2 and three more into eight PNPs, the delta-VBE that makes the crossing
+* level nearly flat over temperature
 XRB1 x b1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRB2 b1 b2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRB3 b2 b3 vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -36,7 +48,7 @@ XRB4 b3 v2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRC1 v2 c1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRC2 c1 c2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRC3 c2 e2 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XQ2a vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2a vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ eight units, the ratio of the core's pair
 XQ2b vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2c vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2d vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -45,33 +57,36 @@ XQ2f vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2g vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-XCT s pg vde vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCP1 da v1 s s sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* COMPARATOR, biased by a copy of pg
+XCT s pg vde vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a tenth of a core unit, 0.25 uA, at the core's own density
+XCP1 da v1 s s sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair so that it works with its inputs near 0.7 V at 1.25 V supply; w=4 l=2 for a few mV of offset
 XCP2 db v2 s s sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCNA da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCNA da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode loads, long for matching with the mirrors below
 XCNB db db vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-XCNM pm da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCNM pm da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies side A's current to the PMOS mirror
 XCPM pm pm vde vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCPO out2 pm vde vdd sky130_fd_pr__pfet_01v8 w=1.0 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCPO out2 pm vde vdd sky130_fd_pr__pfet_01v8 w=1.0 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ out2 goes high where side A's copy exceeds side B's
 XCNO out2 db vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKP kp pg vde vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKN kp kp vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XKO out2 kp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLK out2 vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A small pull-down in proportion to the core current: out2 stays low until side A clearly wins
+XKP kp pg vde vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.1 uA
+XKN kp kp vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide diode, so XKO copies about one fortieth, about 3 nA
+XKO out2 kp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, the smallest copy
+XLK out2 vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off; its leakage holds out2 low when no current flows
 
+* good = out2 and en
 XNA goodb out2 en vdd vss kr_sg_nand
 XIO good goodb vdd vss kr_sg_inv
 .ends kr_supply_good
 
 .subckt kr_sg_inv y a vdd vss
-XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic device
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for a mid-rail trip
 .ends kr_sg_inv
 
 .subckt kr_sg_nand y a b vdd vss
-XN1 y a m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1 y a m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, each twice the inverter's NMOS
 XN2 m b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter's PMOS
 XP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends kr_sg_nand

@@ -36,9 +36,13 @@ vss          supply     ground
 iout0..3     output     10 uA each, sourced into 0.3 to 1.1 V
 trim5..0     input      offset-trim code from the calibration logic, vdd levels
 cal          input      high while the amplifier is opened for a decision
-clk          input      1 MHz calibration clock of the flip-flop ahead of cmp, gated by cal
+clk          input      calibration clock, 0.9 to 1.1 MHz; drives the flip-flop ahead of cmp while cal is
+                        high, and the clock watchdog
 cmp          output     sign of the amplifier output at the held pg, full swing
 done         input      from the logic's done; high opens the branch filters
+en           input      high for on; low powers the block down (pg at vdd, every branch off)
+ready        output     high while en is high, vdd is above about 1.5 V, the core is above its start-up
+                        release and the clock runs; to the logic's ready
 ===========  =========  =======================================================================
 
 The calibration logic kr_cal_sar (logic/kr_cal_sar.sv) sits beside the analog block in the digital domain.
@@ -46,12 +50,14 @@ The calibration logic kr_cal_sar (logic/kr_cal_sar.sv) sits beside the analog bl
 ===========  =========  =======================================================================
 Pin          Direction  Function
 ===========  =========  =======================================================================
-clk          input      1 MHz, shared with the analog block's clk
-rst_n        input      asynchronous reset, low; release it once vdd is up, and the search starts
+clk          input      0.9 to 1.1 MHz, shared with the analog block's clk
+rst_n        input      asynchronous reset, low; may be released at any time, even before vdd is up
+ready        input      from the analog block's ready, through two flip-flops; the search starts once it
+                        is high, and a fall longer than two clocks restarts the whole sequence
 cmp          input      from the analog block's cmp
 trim[5:0]    output     to trim5..0, 100000 from reset
 cal          output     to cal
-done         output     to done; high once the code is final, until the next reset
+done         output     to done; high once the code is final, until the next reset or restart
 ===========  =========  =======================================================================
 
 Operation
@@ -79,24 +85,31 @@ searches, while pg is held on C_hold and as the loop closes again when cal falls
 its final value again 79.8 to 80.5 us after the ramp starts (``signoff sim signoff/klarefcal.toml refcal
 --corner tt,ss_cold,ff_hot``, core extracted).
 
-Calibration timing, in rising clk edges after rst_n is released:
+Calibration timing, in rising clk edges, counting as 1 the first edge after rst_n is released that
+samples ready high:
 
 ==========================  ==========================================================================
 Edge                        Event
 ==========================  ==========================================================================
-1 to 15                     wait with trim at 100000 while the core settles
-16                          cal rises: the amplifier becomes a comparator on the held pg
-18                          first search starts at 100000
-22, 26, 30, 34, 38, 42      decisions on trim5 to trim0, cmp sampled at each
-42                          cal falls and the loop closes at the first code
-55                          cal rises after 12 clocks of re-lock
-57                          second search starts at the first code, clamped to 4 to 60
-61, 65, 69                  decisions on trim2 to trim0
-69                          cal falls at the final code
-70                          done rises
+1, 2                        ready through the two synchroniser flip-flops
+3 to 9                      wait with trim at 100000 while the core settles
+10                          cal rises: the amplifier becomes a comparator on the held pg
+12                          first search starts at 100000
+16, 20, 24, 28, 32, 36      decisions on trim5 to trim0, cmp sampled at each
+36                          cal falls and the loop closes at the first code
+49                          cal rises after 12 clocks of re-lock
+51                          second search starts at the first code, clamped to 4 to 60
+55, 59, 63                  decisions on trim2 to trim0
+63                          cal falls at the final code
+64                          done rises
 ==========================  ==========================================================================
 
-The edges are those of the logic's testbench (sar_rtl), which fails if any of them moves.
+The edges are those of the logic's testbench (sar_rtl), which fails if any of them moves. At the slowest
+clock of the range, 0.9 MHz, done rises 71.1 us after the first edge that samples ready, and up to one
+period more after ready itself rises. ready sampled low at three edges in a row (a fall longer than two
+clocks) restarts the sequence from edge 1 with trim at 100000, cal low and done low; a shorter fall is
+ignored. In LOCKED the logic drives cal low and done high at every clock, so an upset of either is put
+right at the next edge.
 
 Characteristics
 ---------------

@@ -83,6 +83,42 @@ Start-up held on a 1 us ramp at code 000000
    same case regulate at 7.33 uA within 56 us, and with the w=10 l=8 mirror unit it settles within 7 us.
    Ramps of 1 us and 1 ms at every corner and all three codes are now a row (startup_ramp).
 
+Power-down, ready and the clock watchdog
+----------------------------------------
+
+The loop closed on a pg stepping down from vdd
+   With en low, pg sits at vdd. When en rose, the first cut closed the amplifier's loop at once, and pg's
+   0.7 V step down coupled through Cc and kicked dacp to -0.125 V. The amplifier
+   then fought the start-up device, the core sat near 4.8 uA for more than 30 us, and the calibration that
+   followed ended at code 56, 13.7 % from the normal run (en case of the sequence bench at tt, on a
+   scratch copy, extracted core). cal_a is now (cal and clk_ok) or not up, where up is en, vdd good and
+   the core above its start-up release: until the core is up the amplifier stays in its calibration
+   configuration with the hold switch open, so only the start-up drives pg. The same case then returned
+   to 10 uA within about 6 us and ended at code 32, the normal run's code.
+
+A powered-down watchdog ramp resting mid-rail
+   With pg at vdd the copies that charge the watchdog's ramps carry nothing, and a ramp whose clock
+   stopped floats. With a short clear switch the ramp rested near 1 V and its inverter drew 8 uA. The
+   clear switches are now 1 um long, so the copies' leakage lifts the ramp past the threshold, and a
+   keeper then holds it at vdd (watchdog bench, off_na).
+
+The watchdog bench's sign reader
+   The watchdog bench first held amp_out 0.3 V below vdd. At fs and 125 C the replica of M1 in the sign
+   reader conducted there and held rd mid-rail. amp_out is now pulled to vdd through 1 MOhm, so the sign
+   reader rests low.
+
+The supply-good detector with no core current
+   With no core current at all pg sits near vdd and the detector's comparator runs on leakage. At fs,
+   1.98 V, 125 C good then fell only near 1.19 V on the slow ramp down (supply_good bench, schematic),
+   below the 1.25 V that the first row asked on both ramps. On the way down a core that has stopped is
+   already below its start-up release, which takes up and ready low on its own. The row now bounds good
+   below 1.25 V on the ramp up with no core current, and prints the ramp down (stopped_down_v).
+
+Leakage of the small logic at ff_hot
+   A minimum inverter of the watchdog leaks about 146 nA at ff, 125 C (operating point of the watchdog
+   bench's powered-down instance), so the ten in kr_cal_switch alone leak 1.47 uA there. The off current
+   is bounded at tt, where it is leakage in the tens of nA, and printed at ss_cold and ff_hot.
+
 Amplifier and calibration
 -------------------------
 
@@ -249,6 +285,23 @@ Nested sweeps lose the outer variable
    ngspice's wrdata of a nested DC sweep writes no column for the outer variable. The coefficient bench
    reshapes the data by the known grid and checks the inner sweep values, so a changed grid fails instead of
    giving wrong numbers.
+
+Yosys recoded the state register one-hot
+   The stock flow recoded the sequence's state register one-hot, and the default branch that returns an
+   illegal state to RESET then no longer covered the states that an upset can reach. The register carries
+   fsm_encoding "none", so it stays binary and every illegal value falls into the default branch.
+
+A fault that the restart hides
+   A first planted fault that ignored ready in RESET alone was not caught: a low ready restarts the
+   sequence from any state, which took the logic back to RESET and hid the fault. The planted fault
+   (sar_ignores_ready) ties the synchroniser's input high instead, so the search starts without waiting
+   and a fall never restarts it; the logic testbench then fails.
+
+A mask upset to zero
+   In SEARCH the pass ended when the trial mask reached its last bit. A mask upset to zero would never
+   reach it, and the search would run on with done low until the next restart. The pass now also ends on
+   a zero mask. The logic testbench upsets the state register but does not force the mask, so that case
+   is not exercised by a run.
 
 Layout
 ------

@@ -138,7 +138,7 @@ module kr_cal_sar #(
             trim  <= trim - (keep ? 6'd0 : mask) + (mask >> 1);
             mask  <= mask >> 1;
             count <= COUNT_BITS'(B - 1);
-            if (mask[0]) begin
+            if (mask <= 6'd1) begin  // the last bit; a mask upset to zero also ends the pass
               state <= CLOSE;
               cal   <= 1'b0;
             end
