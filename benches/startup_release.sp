@@ -12,7 +12,9 @@ Ecopy pgc 0 fix 0 1
 
 * DEVICE UNDER TEST
 * pg also carries C_hold and the gates on pg, as in the whole circuit
-XSU vdd 0 pgc vdd vdd vdd ready up kr_startup
+* pcas is a separate node on 1 MOhm to vdd, so that its pull-down while MS is on loads nothing
+XSU vdd 0 pgc pcx vdd vdd vdd ready up kr_startup
+RPC pcx vdd 1meg
 XLOAD pgc vdd kr_bench_pg_load
 
 .control

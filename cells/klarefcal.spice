@@ -4,7 +4,7 @@ XPNP a e2 vss kr_pnp_array
 XRES a b e2 ma mb vss kr_res_array
 XAMP vdd vss inp inn amp_out pg dacp dacn cal_a kr_amp
 XDAC vdd vss dacp dacn pg cal_a trim5 trim4 trim3 trim2 trim1 trim0 kr_trim_dac
-XSU vdd vss pg en good clk_ok ready up kr_startup
+XSU vdd vss pg pcas en good clk_ok ready up kr_startup
 XSG vdd vss pg en good kr_supply_good
 XFLT vdd vss pg pcas done g0 g1 g2 g3 kr_branch_filter
 XOUT vdd g0 g1 g2 g3 pcas iout0 iout1 iout2 iout3 kr_out_mirror

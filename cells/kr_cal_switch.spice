@@ -23,23 +23,27 @@ XWLI low_ok low_ramp vdd vss kr_cs_inv
 XWS stuck high_ok low_ok vdd vss kr_cs_nand
 
 * RISE DELAY
-* stuck clears the rise ramp at once. Once the ramp crosses, XWRK pulls it to vdd so that coupling from
+* stuck, or up low, clears the rise ramp at once, so clk_ok, and with it ready, rises about 6 us after
+* both the clock and the core are up. After en rises the core spends several microseconds near its
+* release while the amplifier pulls dacp back from the kick of pg's step, and up can chatter there;
+* the delay keeps the logic from starting its search until the core regulates. Once the ramp crosses, XWRK pulls it to vdd so that coupling from
 * the clock cannot make clk_ok chatter on the slow crossing. XWRN outdrives the keeper by about twenty.
 XWRP1 rise_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XWHP1
 XWRP2 rise_ramp pg rise_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XWRC rise_ramp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF for about 6 us, twice the fall so that a clock stopped at power-up trips first
 XWRN rise_ramp stuck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XWRU rise_ramp upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XWRN, for up low
+XWUI upb up vdd vss kr_cs_inv
 XWRK rise_ramp clk_okb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
 XWO1 clk_okb rise_ramp vdd vss kr_cs_inv
 XWO2 clk_ok clk_okb vdd vss kr_cs_inv
 
 * CONTROL
-* cal_a = (cal and clk_ok) or not up. Until the core is up (en, vdd good, core above its release) the
-* amplifier stays in its calibration configuration with the hold switch open, so only the start-up drives
-* pg. Closing the loop while pg stepped up from vdd kicked dacp through Cc and held the core near 4.8 uA
-* for over 30 us.
+* cal_a = cal and clk_ok. Outside calibration the amplifier's loop stays closed, with the start-up as
+* before. Holding the amplifier in its calibration configuration until the core was up left its output at
+* a rail, and closing the loop from there drove pg near vss and a branch to several times its current.
 XIC1 calwb cal clk_ok vdd vss kr_cs_nand
-XIC2 cal_a calwb up vdd vss kr_cs_nand
+XIC2 cal_a calwb vdd vss kr_cs_inv
 XIC3 cal_ab cal_a vdd vss kr_cs_inv
 
 * The latch and the sign reader work only while cal is high and the clock alive, so the block is quiet

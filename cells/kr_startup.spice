@@ -1,4 +1,4 @@
-.subckt kr_startup vdd vss pg en good clk_ok ready up
+.subckt kr_startup vdd vss pg pcas en good clk_ok ready up
 * POWER-DOWN
 * en low pulls pg to vdd, which turns off every copy of the core current, and opens MS's path. The
 * sense then carries nothing, so msg rests high and the block reads as not released: up stays low
@@ -8,6 +8,15 @@ XPD pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2
 XME ms_d en pg vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in series with MS, a few kOhm against MS's tens; l=0.5 for leakage
 * MS pulls pg low while the core is below its release current
 XMS ms_d msg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1 keeps its leakage off C_hold at ff_hot
+
+* CASCODE BIAS
+* Powered down, pcas rests near vdd, and its bias of 1.25 uA took several microseconds to pull the twelve
+* units on it down, so the core's cascodes stayed off after en rose while pg was already low: the sense
+* read a released core, the loop closed on taps near 0.1 V and drove pg to vss. While MS pulls, XPC
+* pulls pcas low as well, so every cascode conducts as soon as pg falls; once released, pcas rises to its
+* bias within a few microseconds. Cut with en low, where pcas near vss would draw current through RB.
+XPC1 pcas msg pc1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of uA, far above the bias it overrides
+XPC2 pc1 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the en switch, l=0.5 for leakage
 
 * SENSE
 * A copy of the core current in RS drives the sense device. Release is near two thirds of the corner's

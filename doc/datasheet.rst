@@ -71,6 +71,25 @@ reset is released the logic waits for the core, opens the amplifier with cal, an
 at four clocks a bit. It then closes the loop so that the core re-locks at the new code, and searches the
 three low bits again around the first result. The code is held from done until the next reset.
 
+ready is high while en is high, vdd is above the supply-good threshold (kr_supply_good, about 1.5 V with
+60 to 90 mV of hysteresis), the core is above its start-up release and the clock watchdog sees edges. Until
+the core is up the amplifier stays in its calibration configuration with the hold switch open, so only the
+start-up device drives pg. The logic takes ready through two flip-flops, and its search starts only once
+ready is high, so rst_n may be released at any time, even at the start of the supply ramp.
+
+A brown-out (vdd below the supply-good threshold, or the core below its start-up return point) takes ready
+low, and the logic starts the whole sequence again once ready returns. A clock that stops at either level
+takes the watchdog's clk_ok low 2.3 to 3.5 us after its last edge (watchdog bench, schematic, at tt, ss_cold,
+ff_hot, sf_cold_low and fs_hot_high). That ends the calibration configuration at once (cal_a, which drives
+every calibration switch in kr_amp, kr_trim_dac and kr_cal_switch, is cal while the clock is alive), so the
+loop closes whole at the trial code, and ready falls. clk_ok returns 5 to 7.4 us after the clock does,
+several clocks, so the logic always sees the fall and restarts.
+
+en low powers the block down: a PMOS pulls pg to vdd, which turns off every copy of the core current and
+every branch, the start-up device's path is opened, the supply-good divider is cut, and ready falls, which
+holds the logic in reset. When en rises, the core starts again through the start-up device and the logic
+calibrates again from the start.
+
 Each branch takes its gate from pg through its own filter of two 1 MOhm sections to vdd (kr_branch_filter),
 so supply ripple above a few tens of kilohertz reaches the branch's gate-source voltage only weakly, and a
 branch whose line opens does not kick the others through pg. A switch shorts each filter while done is low,
@@ -293,7 +312,5 @@ Not yet characterised
 - The top level, kr_startup, kr_branch_filter, kr_out_mirror and kr_cal_switch as drawn layout, and the
   routes between blocks, which are estimated in kr_wire_load. The supply rejection at 1 MHz depends on the
   capacitance from each branch gate to vss, so it must be judged again on the drawn macro.
-- Power-down, a ready output, a calibration that waits for the core, and behaviour on a stopped clock or a
-  brown-out (signoff/pending).
 - Noise beyond the small-signal estimate. ngspice has no periodic noise analysis, and no transient noise
   run has been made.
