@@ -1,11 +1,16 @@
 .subckt kr_startup vdd vss pg pcas en good clk_ok ready up
-* POWER-DOWN
-* en low pulls pg to vdd, which turns off every copy of the core current, and opens MS's path. The
-* sense then carries nothing, so msg rests high and the block reads as not released: up stays low
-* after en rises until the core has come up through MS again. Holding msg low instead made the block
-* read as released at once, and the loop closed on a pg still at vdd.
-XPD pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of uA against a starved amplifier, off with en high
-XME ms_d en pg vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in series with MS, a few kOhm against MS's tens; l=0.5 for leakage
+* POWER-DOWN AND BROWN-OUT
+* on = en and good. Low, it pulls pg to vdd, which turns off every copy of the core current and every
+* branch, and opens MS's path. A brown-out thus turns the block off, and it starts again as after en
+* once vdd is good: left on through a dip, the loop drove pg near vss while the core starved, and every
+* branch rose to 2.5 to 3 times its current as vdd returned. The sense then carries nothing, so msg
+* rests high and the block reads as not released: up stays low until the core has come up through MS
+* again. Holding msg low instead made the block read as released at once, and the loop closed on a pg
+* still at vdd.
+XON1 onb en good vdd vss kr_su_nand
+XON2 on onb vdd vss kr_su_inv
+XPD pg on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of uA against a starved amplifier, off while on
+XME ms_d on pg vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in series with MS, a few kOhm against MS's tens; l=0.5 for leakage
 * MS pulls pg low while the core is below its release current
 XMS ms_d msg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1 keeps its leakage off C_hold at ff_hot
 
@@ -14,9 +19,9 @@ XMS ms_d msg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 * units on it down, so the core's cascodes stayed off after en rose while pg was already low: the sense
 * read a released core, the loop closed on taps near 0.1 V and drove pg to vss. While MS pulls, XPC
 * pulls pcas low as well, so every cascode conducts as soon as pg falls; once released, pcas rises to its
-* bias within a few microseconds. Cut with en low, where pcas near vss would draw current through RB.
+* bias within a few microseconds. Cut while off, where pcas near vss would draw current through RB.
 XPC1 pcas msg pc1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of uA, far above the bias it overrides
-XPC2 pc1 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the en switch, l=0.5 for leakage
+XPC2 pc1 on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the on switch, l=0.5 for leakage
 
 * SENSE
 * A copy of the core current in RS drives the sense device. Release is near two thirds of the corner's
@@ -40,8 +45,9 @@ XMH2 h1 msgd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58
 XMH1 vs pg h1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter unit
 
 * CORE UP AND READY
-* up is high while en is high, vdd is good and the core is above its release (msgb high). Below that the
-* amplifier is kept in its calibration configuration, so only MS drives pg. ready adds the clock watchdog.
+* up is high while en is high, vdd is good and the core is above its release (msgb high). ready adds the
+* clock watchdog, whose clk_ok rises only some microseconds after up, so ready waits for a core that
+* regulates.
 XUN1 un1 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ three in series, each twice the inverter's NMOS
 XUN2 un2 good un1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XUN3 upb msgb un2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -61,3 +67,10 @@ XRO ready readyb vdd vss kr_su_inv
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS for a mid-rail trip
 .ends kr_su_inv
+
+.subckt kr_su_nand y a b vdd vss
+XNA y a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the inverter's NMOS, two in series
+XNB n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the inverter's PMOS
+XPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends kr_su_nand

@@ -3,13 +3,14 @@
 * good is high while vdd is above about 1.5 V (1.45 to 1.51 V at tt, ss_cold and ff_hot), with 60 to 90 mV
 * of hysteresis, and low whenever en is low. A divider scales vdd to x, and two PNP branches from x cross
 * where x reaches a bandgap-like level: below it the one-unit branch's node v1 sits above v2 of the
-* eight-unit branch, above it v2 is higher. The comparator runs on a copy of pg, so a starved core leaves good
-* low, and a stopped core (pg at vdd) gives it no current at all, so XLK's leakage holds out2 low.
-* en low opens the divider at the top, so nothing but leakage flows while powered down.
+* eight-unit branch, above it v2 is higher. The comparator has its own bias from a resistor, because good
+* low now turns the core off (pg at vdd): a tail copied from pg would then never see current, and good
+* would never rise. en low opens the divider and the bias at the top, so nothing but leakage flows while
+* powered down.
 XIE enb en vdd vss kr_sg_inv
-XSW vde enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm against the divider's megohms
+XSW vde enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm against the divider's megohm
 
-* DIVIDER: 18 units of 286 kOhm above x, about 0.3 uA at 1.8 V. XHY shorts the top two while good is high,
+* DIVIDER: 18 units of 51 kOhm above x, about 1.5 uA at 1.8 V. XHY shorts the top two while good is high,
 * which lifts x and sets the hysteresis.
 XRT1 vde t1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRT2 t1 t2 vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -29,7 +30,7 @@ XRT15 t14 t15 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRT16 t15 t16 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRT17 t16 t17 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRT18 t17 x vss sky130_fd_pr__res_high_po w=0.35 l=50
-XHY t2 goodb vde vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a few kOhm across 572 kOhm
+XHY t2 goodb vde vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a few kOhm across 102 kOhm
 
 * BRANCH A: four units into one PNP
 XRA1 x a1 vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -57,8 +58,19 @@ XQ2f vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2g vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* COMPARATOR, biased by a copy of pg
-XCT s pg vde vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a tenth of a core unit, 0.25 uA, at the core's own density
+* COMPARATOR BIAS
+* (vdd - Vsg) over 2.1 MOhm, about 0.64 uA at 1.8 V and 0.35 uA at 1.2 V, copied at 1:2.5 to the tail
+XBP bp bp vde vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ diode, 2.5 times the tail
+XBR1 bp br1 vss sky130_fd_pr__res_high_po w=0.35 l=350 $ six sections of 350 kOhm
+XBR2 br1 br2 vss sky130_fd_pr__res_high_po w=0.35 l=350
+XBR3 br2 br3 vss sky130_fd_pr__res_high_po w=0.35 l=350
+XBR4 br3 br4 vss sky130_fd_pr__res_high_po w=0.35 l=350
+XBR5 br4 br5 vss sky130_fd_pr__res_high_po w=0.35 l=350
+XBR6 br5 vss vss sky130_fd_pr__res_high_po w=0.35 l=350
+XBC bp vde sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF holds the bias against supply steps
+
+* COMPARATOR
+XCT s bp vde vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the tail, 0.26 uA at 1.8 V
 XCP1 da v1 s s sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair so that it works with its inputs near 0.7 V at 1.25 V supply; w=4 l=2 for a few mV of offset
 XCP2 db v2 s s sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCNA da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode loads, long for matching with the mirrors below

@@ -72,9 +72,9 @@ at four clocks a bit. It then closes the loop so that the core re-locks at the n
 three low bits again around the first result. The code is held from done until the next reset.
 
 ready is high while en is high, vdd is above the supply-good threshold (kr_supply_good, about 1.5 V with
-60 to 90 mV of hysteresis), the core is above its start-up release and the clock watchdog sees edges. Until
-the core is up the amplifier stays in its calibration configuration with the hold switch open, so only the
-start-up device drives pg. The logic takes ready through two flip-flops, and its search starts only once
+60 to 90 mV of hysteresis), the core is above its start-up release and the clock watchdog sees edges. The
+watchdog's clk_ok rises several microseconds after both the clock and the core are up, so ready also waits
+for a core that regulates. The logic takes ready through two flip-flops, and its search starts only once
 ready is high, so rst_n may be released at any time, even at the start of the supply ramp.
 
 A brown-out (vdd below the supply-good threshold, or the core below its start-up return point) takes ready
@@ -83,12 +83,13 @@ takes the watchdog's clk_ok low 2.3 to 3.5 us after its last edge (watchdog benc
 ff_hot, sf_cold_low and fs_hot_high). That ends the calibration configuration at once (cal_a, which drives
 every calibration switch in kr_amp, kr_trim_dac and kr_cal_switch, is cal while the clock is alive), so the
 loop closes whole at the trial code, and ready falls. clk_ok returns 5 to 7.4 us after the clock does,
-several clocks, so the logic always sees the fall and restarts.
+several clocks, so the logic always sees the fall and restarts. Outside calibration the amplifier's loop
+stays closed, so on a stopped clock the core keeps regulating at the trial code.
 
 en low powers the block down: a PMOS pulls pg to vdd, which turns off every copy of the core current and
 every branch, the start-up device's path is opened, the supply-good divider is cut, and ready falls, which
-holds the logic in reset. When en rises, the core starts again through the start-up device and the logic
-calibrates again from the start.
+holds the logic in reset. When en rises, the start-up device pulls pg and the cascode bias pcas down
+together, the core starts again, and the logic calibrates again from the start.
 
 Each branch takes its gate from pg through its own filter of two 1 MOhm sections to vdd (kr_branch_filter),
 so supply ripple above a few tens of kilohertz reaches the branch's gate-source voltage only weakly, and a

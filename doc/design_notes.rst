@@ -86,15 +86,36 @@ Start-up held on a 1 us ramp at code 000000
 Power-down, ready and the clock watchdog
 ----------------------------------------
 
-The loop closed on a pg stepping down from vdd
-   With en low, pg sits at vdd. When en rose, the first cut closed the amplifier's loop at once, and pg's
-   0.7 V step down coupled through Cc and kicked dacp to -0.125 V. The amplifier
-   then fought the start-up device, the core sat near 4.8 uA for more than 30 us, and the calibration that
-   followed ended at code 56, 13.7 % from the normal run (en case of the sequence bench at tt, on a
-   scratch copy, extracted core). cal_a is now (cal and clk_ok) or not up, where up is en, vdd good and
-   the core above its start-up release: until the core is up the amplifier stays in its calibration
-   configuration with the hold switch open, so only the start-up drives pg. The same case then returned
-   to 10 uA within about 6 us and ended at code 32, the normal run's code.
+en rising on a block that read as released
+   The first power-down held MS's gate low, so the sense read a released core while en was low, and ready
+   rose 0.12 us after en. The loop then closed on a pg still stepping down from vdd: pg's step coupled
+   through Cc and kicked dacp to about -0.17 V, and a branch peaked at 132.5 % of its final current (en
+   case of the sequence bench at tt, extracted core). An earlier variant of the same race left the core
+   near 4.8 uA for over 30 us, and the calibration that followed ended at code 56, 13.7 % from the normal
+   run. MS's path now opens with en in series, so MS's gate rests high while powered down and the block
+   reads as not released until the core has come up through MS again.
+
+Holding the amplifier open until the core is up
+   One attempt kept the amplifier in its calibration configuration until up (cal_a = (cal and clk_ok) or
+   not up), so that only MS drove pg. The comparator's output then sat at a rail, and closing the hold
+   switch from there drove pg to 0.14 V: branch 0 reached 43 uA, and 112 uA once pcas was also pulled
+   down (a scratch deck with en rising at 20 us at tt, extracted core). cal_a is cal and clk_ok: outside
+   calibration the loop stays closed, as the start-up was designed for, and the same deck peaks at
+   10.04 uA, 100.4 % of final.
+
+The cascode bias behind pg after power-down
+   While powered down pcas rests near vdd, and its 1.25 uA bias needs several microseconds to pull the
+   twelve units on it down. After en rose the core's cascodes stayed off while pg was already low, so the
+   taps sat near 0.1 V with the sense reading a released core. XPC in kr_startup pulls pcas low while MS
+   pulls pg, cut by en so that powered down it draws nothing through RB; the taps reach 0.42 V within
+   0.2 us of en rising.
+
+ready before the core regulates
+   After en rises, Cc's kick leaves dacp low for about 12 us, and the core sits near 5.5 uA, close to its
+   release, so up can chatter. The watchdog's rise ramp is now also cleared while up is low, so clk_ok and
+   ready rise only after up has held for the ramp's time, which lengthens while the core is starved
+   (charged by copies of pg): in the scratch deck ready rose 19 us after en, 3 us after the core had
+   settled.
 
 A powered-down watchdog ramp resting mid-rail
    With pg at vdd the copies that charge the watchdog's ramps carry nothing, and a ramp whose clock

@@ -8,7 +8,7 @@ the trim step and the first search. The first cut was then run at corners that t
 name, and the plan for corners, layout and the model was read again, which added the rows after them.
 The signed-off block was then read as a chip would use it, with held-out runs of two cases, and the plan
 for the master bias in use was read against the netlists. Those readings added the last rows, and the
-rows marked open wait for the power-down, ready and watchdog circuits.
+power-down, ready and watchdog circuits close them.
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +166,12 @@ rows marked open wait for the power-down, ready and watchdog circuits.
        100 us ramp the search ended at code 7 and 8.58 uA at tt with done high. A stopped clock leaves pg
        drifting on C_hold, and LOCKED does not drive cal.
      - high
-     - Open: ready from the start-up, a supply-good detector and a clock watchdog, gating the logic's reset.
-     - signoff/pending (ready_gates_reset, locked_drives_outputs, clock_watchdog)
+     - ready (en, supply good near 1.5 V, the core above its start-up release, the clock alive) goes to
+       the logic through two flip-flops; the search waits for it, a fall longer than two clocks restarts
+       the sequence, and LOCKED drives cal low and done high at every clock.
+     - sequence (sequence_lock, sequence_match at early resets on 10 and 100 us ramps, reset held high, a
+       dip, en), sequence_slow, clock_stop, sar_rtl (logic_bench, logic_reset) and the planted fault
+       sar_ignores_ready
    * - One branch's line opening kicks the other three by -5.0 % and +5.4 % for about 0.4 us at tt, because
        all sixteen output units share pg and all cascodes share pcas.
      - medium
@@ -190,26 +194,31 @@ rows marked open wait for the power-down, ready and watchdog circuits.
      - tc_mismatch (tc_samples, tc_samples_mean)
    * - At 0.8 MHz the two passes after ready end at about 101 to 104 us, over the 100 us lock row.
      - high
-     - Open: the lock budget counts both passes at the slowest clock of a stated range of at least 0.9 to
-       1.1 MHz, with W shortened once ready means the core is up.
-     - signoff/pending (clock_range)
+     - The clock's range is 0.9 to 1.1 MHz. Both passes take 64 clocks from the first edge that samples
+       ready, 71.1 us at 0.9 MHz, with W at 8.
+     - refcal at 0.9 and 1.1 MHz (clock_iout_typ, clock_iout_corners, clock_idd, clock_lock)
    * - A watchdog that only closes the hold switch leaves the input short, the opened Cc, the restoring
        sink and the half-LSB cell in calibration, so the amplifier drives pg to a rail.
      - high
-     - Open: cal_a, cal while the clock is alive, drives every calibration switch.
-     - signoff/pending (clock_watchdog)
+     - A watchdog in kr_cal_switch makes cal_a, cal while the clock is alive, which drives every
+       calibration switch in kr_amp, kr_trim_dac and kr_cal_switch; its clk_ok also takes ready low.
+     - watchdog (watchdog_fall, watchdog_fall_low, watchdog_rise, watchdog_false_falls), clock_stop
+       (clock_stop_low, clock_stop_high, clock_stop_lock, clock_stop_match)
    * - A branch filter whose resistor body sits on vss can reach only about -12 dB, and a slow filter
        leaves the branches trailing pg after a dip.
      - high
      - The bodies are on vdd, the gate routes carry an estimate to vss and to their neighbours in
-       kr_wire_load (15 fF and 2 fF), and the filters are shorted until done. The overshoot row after a
-       dip and after en waits for those benches.
-     - output_ac, ripple; signoff/pending (branch_overshoot)
+       kr_wire_load (15 fF and 2 fF), and the filters are shorted until done. After a dip or en the
+       start-up pulls pcas down with pg and the loop stays closed outside calibration.
+     - output_ac, ripple; sequence (branch_overshoot after the dip and en)
    * - ready taken from a copy of pg rises near 1.15 V at low supply, before the core regulates.
      - medium
-     - Open: a supply-good detector near 1.5 V with hysteresis in ready.
-     - signoff/pending (ready_gates_reset)
+     - kr_supply_good, a bandgap-referred comparator near 1.5 V with 60 to 90 mV of hysteresis, biased
+       from pg, and the start-up's release in ready.
+     - supply_good (its own rows), sequence_slow (slow_ramp_lock, slow_ramp_match on a 1 ms ramp at
+       ss_cold), sequence (brownout_ready, brownout_restart)
    * - The start-up's pull-up alone draws about 0.55 uA at tt, five times the 100 nA off limit.
      - medium
-     - Open: every always-on path cut while en is low.
-     - signoff/pending (power_down)
+     - en opens MS's path and the supply-good divider, pg goes to vdd, and the sign reader's replica is
+       cut outside calibration; the pull-up then carries nothing.
+     - sequence (off_current at tt, off_current_corners and off_current_clocked printed)

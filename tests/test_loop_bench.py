@@ -100,21 +100,21 @@ def test_a_block_added_to_the_loop_bench_alone(copies):
 
 def test_a_block_removed_from_the_loop_bench(copies):
     top, loop = copies
-    edit(loop, "XSU vdd vss pg kr_startup\n", "")
+    edit(loop, "XSU vdd vss pg pcas en good clk_ok ready up kr_startup\n", "")
     assert mismatches(top.read_text(), loop.read_text()) == ["xsu of the top level is missing from the loop bench"]
 
 
 def test_a_block_removed_from_the_top_level(copies):
     top, loop = copies
-    edit(top, "XSU vdd vss pg kr_startup\n", "")
+    edit(top, "XSU vdd vss pg pcas en good clk_ok ready up kr_startup\n", "")
     assert mismatches(top.read_text(), loop.read_text()) == ["xsu of the loop bench is not in the top level"]
 
 
 @pytest.mark.parametrize("which, old, new", [
     ("loop", "XRES a b e2 ma mb vss", "XRES a b e2 mb ma vss"),
     ("top", "XOUT vdd g0 g1 g2 g3 pcas iout0", "XOUT vdd g0 g1 g2 g3 pg iout0"),
-    ("loop", "XCAL vdd vss pg x ma mb inp inn cal clk cmp kr_cal_switch",
-     "XCAL vdd vss pg y ma mb inp inn cal clk cmp kr_cal_switch"),
+    ("loop", "XCAL vdd vss pg x ma mb inp inn cal clk cmp cal_a clk_ok up kr_cal_switch",
+     "XCAL vdd vss pg y ma mb inp inn cal clk cmp cal_a clk_ok up kr_cal_switch"),
     ("loop", "XAMP vdd vss inp inn y", "XAMP vdd vss inp inn x"),
     ("top", "XWIRE vdd vss pg pcas a b ma mb inp inn amp_out g0 g1 g2 g3 iout0 iout1 iout2 iout3 kr_wire_load",
      "XWIRE vdd vss pg pcas a b ma mb inp inn amp_out g0 g1 g2 g3 iout0 iout1 iout2 iout3 kr_out_mirror"),

@@ -21,6 +21,11 @@ amplifier's offset through a 6-bit current DAC.
                                                                          (SystemVerilog, d_cosim)
 ```
 
+en (high for on) powers the block down, with pg at vdd and an off current of a few nA at tt. ready tells the
+logic that en is high, vdd is good (kr_supply_good, near 1.5 V with hysteresis), the core is above its
+start-up release and the clock runs (a watchdog in kr_cal_switch). The logic's search waits for ready, and a
+brown-out or a stopped clock makes it start over.
+
 ## Results
 
 The figures come from two runs at the corners tt (27 C, 1.8 V), ss_cold (-25 C, 1.62 V, high resistors)
