@@ -3,7 +3,7 @@
 * good is high while vdd is above about 1.5 V (1.45 to 1.51 V at tt, ss_cold and ff_hot), with 60 to 90 mV
 * of hysteresis, and low whenever en is low. A divider scales vdd to x, and two PNP branches from x cross
 * where x reaches a bandgap-like level: below it the one-unit branch's node v1 sits above v2 of the
-* eight-unit branch, above it v2 is higher. The comparator has its own bias from a resistor, because good
+* eight-unit branch, above it v2 is higher. The comparator has a bias of its own from a resistor, because good
 * low now turns the core off (pg at vdd): a tail copied from pg would then never see current, and good
 * would never rise. en low opens the divider and the bias at the top, so nothing but leakage flows while
 * powered down.
@@ -71,6 +71,7 @@ XBC bp vde sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF holds the bias against sup
 
 * COMPARATOR
 XCT s bp vde vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the tail, 0.26 uA at 1.8 V
+XCTP s pg vde vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a tenth of a core unit, 0.25 uA more while the core runs, as the first detector had
 XCP1 da v1 s s sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair so that it works with its inputs near 0.7 V at 1.25 V supply; w=4 l=2 for a few mV of offset
 XCP2 db v2 s s sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCNA da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode loads, long for matching with the mirrors below
@@ -80,8 +81,13 @@ XCNM pm da vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 XCPM pm pm vde vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCPO out2 pm vde vdd sky130_fd_pr__pfet_01v8 w=1.0 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ out2 goes high where side A's copy exceeds side B's
 XCNO out2 db vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* A small pull-down in proportion to the core current: out2 stays low until side A clearly wins
-XKP kp pg vde vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.1 uA
+* A small pull-down from the bias and from pg: out2 stays low until side A clearly wins. Below about
+* 1.2 V the pair has no headroom, and this pull-down alone takes out2 low. Taken from pg alone, it
+* vanished with the core off, and at sf, -25 C good then stayed high down to 1.02 V on a slow ramp; from
+* the bias alone, good fell 9.7 us into a dip to 1.0 V at ss_cold, where the loop drives pg low and the
+* pg copy is large.
+XKP kp bp vde vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.1 uA
+XKPP kp pg vde vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.1 uA at the core's current, several times that in a dip
 XKN kp kp vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide diode, so XKO copies about one fortieth, about 3 nA
 XKO out2 kp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, the smallest copy
 XLK out2 vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off; its leakage holds out2 low when no current flows
