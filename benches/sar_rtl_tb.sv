@@ -3,7 +3,7 @@
 
 module sar_rtl_tb;
 
-  localparam int W = 8;
+  localparam int W = 2;
   localparam int B = 4;
   localparam int R = 12;
   localparam real LSB = 0.25;      // mV

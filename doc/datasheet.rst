@@ -112,21 +112,22 @@ samples ready high:
 Edge                        Event
 ==========================  ==========================================================================
 1, 2                        ready through the two synchroniser flip-flops
-3 to 9                      wait with trim at 100000 while the core settles
-10                          cal rises: the amplifier becomes a comparator on the held pg
-12                          first search starts at 100000
-16, 20, 24, 28, 32, 36      decisions on trim5 to trim0, cmp sampled at each
-36                          cal falls and the loop closes at the first code
-49                          cal rises after 12 clocks of re-lock
-51                          second search starts at the first code, clamped to 4 to 60
-55, 59, 63                  decisions on trim2 to trim0
-63                          cal falls at the final code
-64                          done rises
+3                           wait with trim at 100000
+4                           cal rises: the amplifier becomes a comparator on the held pg
+6                           first search starts at 100000
+10, 14, 18, 22, 26, 30      decisions on trim5 to trim0, cmp sampled at each
+30                          cal falls and the loop closes at the first code
+43                          cal rises after 12 clocks of re-lock
+45                          second search starts at the first code, clamped to 4 to 60
+49, 53, 57                  decisions on trim2 to trim0
+57                          cal falls at the final code
+58                          done rises
 ==========================  ==========================================================================
 
 The edges are those of the logic's testbench (sar_rtl), which fails if any of them moves. At the slowest
-clock of the range, 0.9 MHz, done rises 71.1 us after the first edge that samples ready, and up to one
-period more after ready itself rises. ready sampled low at three edges in a row (a fall longer than two
+clock of the range, 0.9 MHz, done rises 64.4 us after the first edge that samples ready, and up to one
+period more after ready itself rises. The wait before the first search is short because ready itself
+rises only after the core has regulated for the watchdog's rise delay. ready sampled low at three edges in a row (a fall longer than two
 clocks) restarts the sequence from edge 1 with trim at 100000, cal low and done low; a shorter fall is
 ignored. In LOCKED the logic drives cal low and done high at every clock, so an upset of either is put
 right at the next edge.

@@ -129,11 +129,33 @@ The watchdog bench's sign reader
    reader rests low.
 
 The supply-good detector with no core current
-   With no core current at all pg sits near vdd and the detector's comparator runs on leakage. At fs,
-   1.98 V, 125 C good then fell only near 1.19 V on the slow ramp down (supply_good bench, schematic),
-   below the 1.25 V that the first row asked on both ramps. On the way down a core that has stopped is
-   already below its start-up release, which takes up and ready low on its own. The row now bounds good
-   below 1.25 V on the ramp up with no core current, and prints the ramp down (stopped_down_v).
+   The first detector ran its comparator on a copy of pg. With no core current pg sits near vdd, and at
+   fs, 1.98 V, 125 C good then fell only near 1.19 V on a slow ramp down (supply_good bench, schematic).
+   Once a brown-out turns the core off (below), a detector biased from pg alone would never see current
+   again and good would never rise. The comparator now has a bias of its own, (vdd - Vsg) over 2.1 MOhm,
+   beside the pg copy. With the bias alone good fell 9.7 us into a dip to 1.0 V at ss_cold, because below
+   about 1.2 V the pair has no headroom and only the small pull-down on out2 acts; that pull-down now takes
+   both the bias and pg, whose copy is large in a dip. With the pull-down from pg alone good stayed high
+   down to 1.02 V at sf, -25 C with the core off. The detector's supply current rose from 1.9 to 3.0 uA at
+   tt and 4.4 uA at ff_hot.
+
+Branches after a brown-out
+   A dip to 1.0 V starves the core, and the loop drives pg towards vss. The logic restarts, done falls and
+   the branch filters are shorted, so every branch follows pg as vdd returns. Three circuits were run
+   (sequence bench, dip and en cases, extracted core):
+
+   - the amplifier in its calibration configuration until up: 116.8 % at tt and 122.2 % at ss_cold after
+     the dip, but 132.5 % after en at tt before the pcas pull, and 43 uA on the scratch deck;
+   - the loop kept closed and ready delayed: 100.4 % after en on the scratch deck, but 247.9 % at tt,
+     137.7 % at ss_cold and 312.5 % at ff_hot after the dip;
+   - a brown-out treated as power-down: good low pulls pg to vdd like en low, so every branch turns off
+     in the dip and the block starts again as after en once vdd is good (results below).
+
+Lock time once the core waits for good
+   With the core held off until vdd is good and ready waiting for the watchdog's rise delay, the normal
+   power-up at ss_cold locked 91.5 us after the ramp started at 1 MHz and 98.3 us at 0.9 MHz (refcal at
+   ss_cold without samples, extracted core), against 100 us. The logic's wait W after ready went from 8
+   clocks to 2, since ready now already means a regulating core; that takes 6.7 us off at 0.9 MHz.
 
 Leakage of the small logic at ff_hot
    A minimum inverter of the watchdog leaks about 146 nA at ff, 125 C (operating point of the watchdog

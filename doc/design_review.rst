@@ -194,8 +194,9 @@ power-down, ready and watchdog circuits close them.
      - tc_mismatch (tc_samples, tc_samples_mean)
    * - At 0.8 MHz the two passes after ready end at about 101 to 104 us, over the 100 us lock row.
      - high
-     - The clock's range is 0.9 to 1.1 MHz. Both passes take 64 clocks from the first edge that samples
-       ready, 71.1 us at 0.9 MHz, with W at 8.
+     - The clock's range is 0.9 to 1.1 MHz. ready rises only after the core has regulated for the
+       watchdog's rise delay, so W is 2, and both passes take 58 clocks from the first edge that samples
+       ready, 64.4 us at 0.9 MHz.
      - refcal at 0.9 and 1.1 MHz (clock_iout_typ, clock_iout_corners, clock_idd, clock_lock)
    * - A watchdog that only closes the hold switch leaves the input short, the opened Cc, the restoring
        sink and the half-LSB cell in calibration, so the amplifier drives pg to a rail.

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module kr_cal_sar #(
-    parameter int W = 8,   // clocks of synchronised ready before the first search
+    parameter int W = 2,   // clocks of synchronised ready before the first search; ready already waits for a regulating core
     parameter int B = 4,   // clocks per trial bit
     parameter int R = 12   // clocks for the core to re-lock between the passes
 ) (
