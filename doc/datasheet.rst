@@ -97,13 +97,12 @@ branch whose line opens does not kick the others through pg. A switch shorts eac
 so during the calibration and after any restart the branches follow pg directly. The calibration flip-flop is
 clocked only while cal is high, so the block draws no clock current after done.
 
-The lock time in the table below is set by the whole-circuit bench (refcal) and the logic rather than by
-the core. The bench ramps the supply over 10 us and releases rst_n at 11 us, and done rises at the 70th
-clock edge after that, 80.5 us after the ramp starts at every corner. The core is within 1 % of its
-current before calibration 13.0 to 13.2 us after the ramp starts. The current leaves that band during the
-searches, while pg is held on C_hold and as the loop closes again when cal falls, and it is within 1 % of
-its final value again 79.8 to 80.5 us after the ramp starts (``signoff sim signoff/klarefcal.toml refcal
---corner tt,ss_cold,ff_hot``, core extracted).
+The lock time is set by the start-up, the watchdog's rise delay and the logic rather than by the core's
+settling. The whole-circuit bench (refcal) ramps the supply over 10 us and releases rst_n at 11 us. The core
+starts once vdd is good, ready rises after the watchdog's rise delay, and done rises 58 clocks after the
+first edge that samples ready: 76.5, 85.5 and 71.5 us after the ramp starts at tt, ss_cold and ff_hot at
+1 MHz, and 82.8, 91.7 and 78.3 us at 0.9 MHz (``signoff sim signoff/klarefcal.toml refcal --samples 0`` at
+each corner, core extracted).
 
 Calibration timing, in rising clk edges, counting as 1 the first edge after rst_n is released that
 samples ready high:
@@ -138,7 +137,9 @@ Characteristics
 signoff prints every transistor row of the extracted run as met "on the schematic", because kr_startup,
 kr_branch_filter, kr_out_mirror and kr_cal_switch are not drawn. The five blocks of the core are simulated
 from their extraction in that run. The schematic column was run before the branch filters were added, and
-the rows that they move are marked not rerun.
+the rows that they move are marked not rerun. The supply current, lock and start-up rows were rerun with
+``signoff sim`` after the power-down, ready and watchdog circuits were added, as their notes say; kr_supply_good
+is not drawn either.
 
 ==================================================  =================  ===============  ===============  ===============  ========
 Parameter                                           Limit              Schematic        Extracted        Model            Corners
@@ -146,8 +147,8 @@ Parameter                                           Limit              Schematic
 Output current, each branch, 0.3 V and 1.1 V        9.5 to 10.5 uA     9.977 to 9.988   9.977 to 9.989   9.989            tt
 Output current, each branch                         7.5 to 12.5 uA     8.740 to 11.58   8.781 to 11.51   8.747 to 11.58   all
 Output-current sigma over mean, 20 samples          at most 1.7 %      not run          0.85 %           not modelled     tt
-Supply current, less the 40 uA delivered            at most 70 uA      not rerun        37.8 uA          not modelled     tt
-Supply ramp start to lock and 1 % settling          at most 100 us     80.5 us          80.5 us          not modelled     all
+Supply current, less the 40 uA delivered            at most 70 uA      not rerun        42.0 uA          not modelled     tt
+Ramp start to lock, 0.9 to 1.1 MHz                  at most 100 us     not rerun        66.8 to 91.7 us  not modelled     all
 Box temperature coefficient, -25 to 125 C           at most 150 ppm/C  55.0 to 57.5     55.0 to 57.4     55.9 to 58.5     all
 Box temperature coefficient at typical (stretch)    at most 60 ppm/C   55.0             55.0             56.1             tt
 TC sigma, 20 samples, own calibration (stretch)     at most 40 ppm/C   not run          not run          5.1              tt
@@ -170,10 +171,48 @@ Back within 0.1 % after each edge                   at most 5 us       not run  
 R1/R0 against the equation 5 optimum                within 0.5 %                        0.22 to 0.28 %                    all
 ==================================================  =================  ===============  ===============  ===============  ========
 
+Power-down, ready and restarts
+------------------------------
+
+These figures come from ``signoff sim`` runs of the sequence, clock-stop, watchdog and supply-good benches
+(the core's blocks extracted, the others from their schematics), made while the logic's wait W went from 8
+clocks to 2; each lock time below is therefore at most the figure given. Lock times count from the ramp's
+end, the dip's end or en's rise until done is high and every branch stays within 1 % of its final value.
+
+==================================================  =================  ==========================  ========
+Parameter                                           Limit              Figure                      Corners
+==================================================  =================  ==========================  ========
+Early rst_n on 10, 100 us ramps; rst_n held: lock   at most 100 us     60.5 to 81.5 us             all
+Same cases: final current against the normal run    at most 1 %        at most 0.0065 %            all
+Dip to 1.0 V for 10 us after lock: lock             at most 100 us     63 to 68 us                 all
+Dip: ready fell and the logic restarted             yes                yes                         all
+en low after lock, then high; en low in the search  at most 100 us     70 to 81 us                 all
+Highest branch after the dip, en, en in the search  at most 120 %      102.6 to 106.5 %            all
+Supply current 50 us after en falls, clock stopped  at most 100 nA     22.6 nA                     tt
+Same, leakage                                       reported           19.8 nA; 2.89 uA            ss_cold;
+                                                                                                   ff_hot
+Same with the clock running                         reported           0.45 to 12.5 uA             all
+1 ms ramp with rst_n released at its start: lock    at most 100 us     4 us                        ss_cold
+Clock stopped 1 ms at the third decision, low       at least 7.5 uA    11.25 uA                    ff_hot
+Same, high                                          at most 12.5 uA    12.51 uA (unmet)            ff_hot
+Same, lock after the clock returns                  at most 100 us     68.3 to 68.8 us             ff_hot
+Watchdog fall after the last edge, high and low     1.5 to 6 us        2.3 to 3.5 us               five
+Watchdog rise after the clock or the core returns   3 to 10 us         5.0 to 7.4 us               five
+Supply-good rise on a slow ramp                     1.40 to 1.60 V     1.454 to 1.530 V            all
+Supply-good fall; hysteresis                        at least 1.25 V;   1.396 to 1.443 V;           all
+                                                    at least 40 mV     58 to 86 mV
+==================================================  =================  ==========================  ========
+
+"five" is tt, ss_cold, ff_hot, sf_cold_low and fs_hot_high. At fs_hot_high good rises at 1.583 V, and the
+crossings configuration bounds it at 1.60 V. With the clock stopped at the first pass's third decision the
+loop closes at the trial code, 40 against the final 32 at ff_hot, which holds the branch at 105.1 % of
+its final current, and the closing adds a transient of about 2.7 % for a microsecond: 12.51 uA against the
+corner band's 12.5 uA (signoff/pending). The off current with the clock running is printed, not bounded.
+
 The temperature coefficient is the box method, (max - min) / (mean x 150 C), with the code held from a
 27 C calibration, so it includes the drift of the trim step. Start-up after a fast or slow ramp is
 counted from the ramp's end and clipped at zero. The calibration logic has no failures and no unknown
-output after reset in its Icarus testbench, and the routed logic has 792 ns of setup slack, 0.15 ns of
+output after reset in its Icarus testbench, and the routed logic has 793.6 ns of setup slack, 0.146 ns of
 hold slack and no routing violation at the stock flow's slow and fast corners with a 5 % derate.
 
 The rows from the mismatch samples' TC down are our own, not the specification's. Each mismatch sample

@@ -44,8 +44,8 @@ specification's are our own in `signoff/klarefcal.toml`.
 | Output current, each branch into 0.3 V and 1.1 V | 9.5 to 10.5 uA | 9.977 to 9.988 uA | 9.977 to 9.989 uA | 9.989 uA | tt |
 | Output current at every corner | 7.5 to 12.5 uA | 8.740 to 11.58 uA | 8.781 to 11.51 uA | 8.747 to 11.58 uA | all corners |
 | Output-current sigma over mean, 20 samples | at most 1.7 % | not run | 0.85 % | | tt |
-| Supply current, less the 40 uA delivered | at most 70 uA | not rerun | 37.8 uA | | tt |
-| Ramp start to lock and 1 % settling | at most 100 us | 80.5 us | 80.5 us | | all corners |
+| Supply current, less the 40 uA delivered | at most 70 uA | not rerun | 42.0 uA | | tt |
+| Ramp start to lock and 1 % settling, clock 0.9 to 1.1 MHz | at most 100 us | not rerun | 66.8 to 91.7 us | | all corners |
 | Box temperature coefficient, -25 to 125 C | at most 150 ppm/C | 55.0 to 57.5 ppm/C | 55.0 to 57.4 ppm/C | 55.9 to 58.5 ppm/C | all corners |
 | Box temperature coefficient at typical (stretch) | at most 60 ppm/C | 55.0 ppm/C | 55.0 ppm/C | 56.1 ppm/C | tt |
 | TC sigma over 20 samples, own calibration (stretch) | at most 40 ppm/C | | | 5.1 ppm/C | tt |
@@ -65,17 +65,22 @@ specification's are our own in `signoff/klarefcal.toml`.
 | Other branches while branch 3's line opens for 15 us | at most 1 % | not run | 0.045 to 0.19 % | | all corners |
 | Back within 0.1 % after each edge of that step | at most 5 us | not run | 0 to 2.0 us | | all corners |
 | Logic bench failures and unknowns after reset | 0 | 0 and 0 | | | RTL, Icarus |
-| Routed logic slack (slow, fast, 5 % derate) | at least 0 ns | setup 792 ns, hold 0.15 ns | | | stock flow |
+| Routed logic slack (slow, fast, 5 % derate) | at least 0 ns | setup 793.6 ns, hold 0.146 ns | | | stock flow |
 
-One row of our own is not met. At the crossing of ff, 125 C and 1.62 V with low resistors the supply
+Two rows of our own are not met. At the crossing of ff, 125 C and 1.62 V with low resistors the supply
 rejection at 1 MHz into 1.1 V is -19.9 dB against -20 dB, because the output stack has about 0.5 V for two
 devices there. Three changes were tried and dropped, and the row stands in `signoff/pending` (design notes,
-"Output stack at 1.62 V and 125 C into 1.1 V").
+"Output stack at 1.62 V and 125 C into 1.1 V"). With the clock stopped for 1 ms at the first pass's third
+decision at ff_hot the loop closes at the trial code and a branch reaches 12.51 uA against 12.5 uA
+(datasheet, "Power-down, ready and restarts"); it also stands in `signoff/pending`.
 
-The lock time is set by the bench and the logic rather than by the core. The bench releases the logic's
-reset at 11 us, and done rises 70 clocks later, at 80.5 us at every corner. The core is within 1 % of its
-current before calibration 13.0 to 13.2 us after the ramp starts (`signoff sim signoff/klarefcal.toml
-refcal --corner tt,ss_cold,ff_hot`, core extracted).
+The supply current and the lock time changed with the power-down, ready and watchdog circuits, and their
+figures above come from `signoff sim signoff/klarefcal.toml refcal --samples 0` at each corner with the
+clock at 0.9, 1 and 1.1 MHz (core extracted): 76.5, 85.5 and 71.5 us at 1 MHz at tt, ss_cold and ff_hot,
+and 82.8, 91.7 and 78.3 us at 0.9 MHz. The core starts once vdd is good, ready rises after the
+watchdog's rise delay, and done rises 58 clocks after the first edge that samples ready. The rows on
+power-down, ready, brown-outs and a stopped clock are in the datasheet, section "Power-down, ready and
+restarts".
 
 The model column is the model bench of the extracted run: model/klarefcal.va fitted to block runs at each
 corner and run in ngspice through OpenVAF.
