@@ -193,9 +193,9 @@ Same, leakage                                       reported           19.8 nA; 
                                                                                                    ff_hot
 Same with the clock running                         reported           0.45 to 12.5 uA             all
 1 ms ramp with rst_n released at its start: lock    at most 100 us     4 us                        ss_cold
-Clock stopped 1 ms at the third decision, low       at least 7.5 uA    11.25 uA                    ff_hot
-Same, high                                          at most 12.5 uA    12.51 uA (unmet)            ff_hot
-Same, lock after the clock returns                  at most 100 us     68.3 to 68.8 us             ff_hot
+Clock stopped 1 ms at the third decision, least    at least 7.5 uA    11.19 uA                    ff_hot
+Same, greatest                                      at most 12.5 uA    12.45 uA                    ff_hot
+Same, lock after the clock returns                  at most 100 us     62.3 to 62.8 us             ff_hot
 Watchdog fall after the last edge, high and low     1.5 to 6 us        2.3 to 3.5 us               five
 Watchdog rise after the clock or the core returns   3 to 10 us         5.0 to 7.4 us               five
 Supply-good rise on a slow ramp                     1.40 to 1.60 V     1.454 to 1.530 V            all
@@ -206,8 +206,9 @@ Supply-good fall; hysteresis                        at least 1.25 V;   1.396 to 
 "five" is tt, ss_cold, ff_hot, sf_cold_low and fs_hot_high. At fs_hot_high good rises at 1.583 V, and the
 crossings configuration bounds it at 1.60 V. With the clock stopped at the first pass's third decision the
 loop closes at the trial code, 40 against the final 32 at ff_hot, which holds the branch at 105.1 % of
-its final current, and the closing adds a transient of about 2.7 % for a microsecond: 12.51 uA against the
-corner band's 12.5 uA (signoff/pending). The off current with the clock running is printed, not bounded.
+its final current, and the closing adds a transient of about 2.7 % for a microsecond: 12.45 uA against the
+corner band's 12.5 uA, with W at 2 (12.51 uA in the run with W at 8). The off current with the clock
+running is printed, not bounded.
 
 The temperature coefficient is the box method, (max - min) / (mean x 150 C), with the code held from a
 27 C calibration, so it includes the drift of the trim step. Start-up after a fast or slow ramp is

@@ -157,6 +157,15 @@ Lock time once the core waits for good
    ss_cold without samples, extracted core), against 100 us. The logic's wait W after ready went from 8
    clocks to 2, since ready now already means a regulating core; that takes 6.7 us off at 0.9 MHz.
 
+A clock stopped in the search at ff_hot
+   With the clock stopped at the first pass's third decision the watchdog closes the loop at the trial
+   code, 40 against the final 32 at ff_hot, and a branch holds 12.18 uA, 105.1 % of its final 11.58 uA.
+   The comparator's output sits at a rail during the decision, and joining it to pg adds a transient of
+   about 2.7 % for a microsecond: 12.51 uA against the corner band's 12.5 uA with the logic's wait W at 8
+   (clock-stop bench, extracted core), and 12.45 uA with W at 2, a margin of 0.4 %. A stop at the second
+   decision would hold a code 16 above the final one. Bounding every decision would need the analog block
+   to fall back to the kept code when the clock stops, which the trim bits alone cannot tell it.
+
 Leakage of the small logic at ff_hot
    A minimum inverter of the watchdog leaks about 146 nA at ff, 125 C (operating point of the watchdog
    bench's powered-down instance), so the ten in kr_cal_switch alone leak 1.47 uA there. The off current

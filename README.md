@@ -67,12 +67,12 @@ specification's are our own in `signoff/klarefcal.toml`.
 | Logic bench failures and unknowns after reset | 0 | 0 and 0 | | | RTL, Icarus |
 | Routed logic slack (slow, fast, 5 % derate) | at least 0 ns | setup 793.6 ns, hold 0.146 ns | | | stock flow |
 
-Two rows of our own are not met. At the crossing of ff, 125 C and 1.62 V with low resistors the supply
+One row of our own is not met. At the crossing of ff, 125 C and 1.62 V with low resistors the supply
 rejection at 1 MHz into 1.1 V is -19.9 dB against -20 dB, because the output stack has about 0.5 V for two
 devices there. Three changes were tried and dropped, and the row stands in `signoff/pending` (design notes,
 "Output stack at 1.62 V and 125 C into 1.1 V"). With the clock stopped for 1 ms at the first pass's third
-decision at ff_hot the loop closes at the trial code and a branch reaches 12.51 uA against 12.5 uA
-(datasheet, "Power-down, ready and restarts"); it also stands in `signoff/pending`.
+decision at ff_hot the loop closes at the trial code and a branch reaches 12.45 uA against 12.5 uA
+(datasheet, "Power-down, ready and restarts").
 
 The supply current and the lock time changed with the power-down, ready and watchdog circuits, and their
 figures above come from `signoff sim signoff/klarefcal.toml refcal --samples 0` at each corner with the
