@@ -20,10 +20,10 @@ LOAD_V = 0.3
 EDGE = 5e-9
 SETTLE_BAND = 0.01
 FINAL_WINDOW = 5e-6
-AFTER = 120e-6  # run length after the event that a row times from
+AFTER = 100e-6  # run length after the event that a row times from; locks come within 82 us
 
-# Two ngspice runs at once; signoff runs the corners side by side.
-JOBS = 2
+# Three ngspice runs at once; signoff runs the corners side by side.
+JOBS = 3
 
 VECTORS = ["v(vdd)", "i(vdd)", "v(ready)", "v(done)", "v(cal)"] + [f"i(vl{b})" for b in range(BRANCHES)] + \
           [f"v({bit})" for bit in holdcode.BITS]
@@ -189,7 +189,7 @@ def restarted(time, done, vdd, start):
 # from the normal run at the same corner: cal's first rise and done's rise.
 
 def normal_case(vdd, normal):
-    return {"stop": 140e-6, "start": 10e-6}
+    return {"stop": 120e-6, "start": 10e-6}
 
 
 def early_case(ramp):
@@ -216,7 +216,7 @@ def dip_case(vdd, normal):
     return {"stop": end + AFTER, "start": end, "event": begin, "supply": supply}
 
 
-EN_OFF = 100e-6  # en low this long
+EN_OFF = 70e-6  # en low this long
 EN_CLOCK_BACK = 55e-6  # after en falls; the off current with the clock stopped is read before
 
 
@@ -297,7 +297,7 @@ def judge(case, time, wave, setup, vdd, reference):
         fall = setup["event"]
         supply = -wave["i(vdd)"]
         figures.append(("off_na", mean_between(time, supply, fall + 45e-6, fall + 50e-6) * 1e9))
-        figures.append(("off_clock_na", mean_between(time, supply, fall + 95e-6, fall + 100e-6) * 1e9))
+        figures.append(("off_clock_na", mean_between(time, supply, fall + EN_OFF - 5e-6, fall + EN_OFF) * 1e9))
     if case.startswith("stop_"):
         low, high = extremes_ua(time, currents, setup["event"], time[-1])
         figures.append(("stop_min_ua", low))

@@ -157,8 +157,8 @@ Model against transistors, largest current error    at most 1 %                 
 Residual input offset, 20 samples                   at most 0.5 mV     not run          0.34 mV worst    not modelled     all
 Uncalibrated input offset, sigma of 20 samples      reported           not run          0.92 to 0.93 mV  not modelled     all
 Phase margin, filters in and shorted                at least 50 deg    not rerun        73.7 to 96.4     not modelled     all
-Start-up, 10 us ramp, codes 000000, 100000, 111111  at most 100 us     not rerun        12.2 to 17.5 us  not modelled     all
-Start-up after ramps of 1 us and 1 ms               at most 100 us     not rerun        0 to 21.1 us     not modelled     all
+Start-up, 10 us ramp, codes 000000, 100000, 111111  at most 100 us     not rerun        13.8 to 25.4 us  not modelled     all
+Start-up after ramps of 1 us and 1 ms               at most 100 us     not rerun        0 to 18.6 us     not modelled     all
 TC with +-8.5 mV planted at the input pair          at most 150 ppm/C  not run          67.1 to 99.9     not modelled     all
 Box TC of each branch, 20 samples, own calibration  at most 150 ppm/C  not run          50.4 to 100.2    not modelled     all
 Mean of the same (reported)                         reported           not run          65.7 to 68.0     not modelled     all
@@ -191,7 +191,7 @@ Highest branch after the dip, en, en in the search  at most 120 %      102.6 to 
 Supply current 50 us after en falls, clock stopped  at most 100 nA     22.6 nA                     tt
 Same, leakage                                       reported           19.8 nA; 2.89 uA            ss_cold;
                                                                                                    ff_hot
-Same with the clock running                         reported           0.45 to 12.5 uA             all
+Same, clock running 40 us (en low 100 us there)     reported           0.45 to 12.5 uA             all
 1 ms ramp with rst_n released at its start: lock    at most 100 us     4 us                        ss_cold
 Clock stopped 1 ms at the third decision, least    at least 7.5 uA    11.19 uA                    ff_hot
 Same, greatest                                      at most 12.5 uA    12.45 uA                    ff_hot

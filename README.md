@@ -53,8 +53,8 @@ specification's are our own in `signoff/klarefcal.toml`.
 | Model against transistors, largest current error | at most 1 % | | 0.20 to 0.68 % | | all corners |
 | Residual input offset, 20 samples | at most 0.5 mV | not run | 0.34 mV worst | | all corners |
 | Phase margin of the amplifier loop, filters in and shorted | at least 50 deg | not rerun | 73.7 to 96.4 deg | | all corners |
-| Start-up settling at codes 000000, 100000, 111111 | at most 100 us | not rerun | 12.2 to 17.5 us | | all corners |
-| Start-up after 1 us and 1 ms ramps, from the ramp's end | at most 100 us | not rerun | 0 to 21.1 us | | all corners |
+| Start-up settling at codes 000000, 100000, 111111 | at most 100 us | not rerun | 13.8 to 25.4 us | | all corners |
+| Start-up after 1 us and 1 ms ramps, from the ramp's end | at most 100 us | not rerun | 0 to 18.6 us | | all corners |
 | Box TC of every branch in 20 samples, own 27 C calibration | at most 150 ppm/C | not run | 50.4 to 100.2 ppm/C, means 65.7 to 68.0 | | all corners |
 | TC with +-8.5 mV planted at the input pair | at most 150 ppm/C | not run | 67.1 to 99.9 ppm/C | | all corners |
 | R1/R0 against the equation 5 optimum | within 0.5 % | | 0.22 to 0.28 % | | all corners |
@@ -74,10 +74,10 @@ devices there. Three changes were tried and dropped, and the row stands in `sign
 decision at ff_hot the loop closes at the trial code and a branch reaches 12.45 uA against 12.5 uA
 (datasheet, "Power-down, ready and restarts").
 
-The supply current and the lock time changed with the power-down, ready and watchdog circuits, and their
-figures above come from `signoff sim signoff/klarefcal.toml refcal --samples 0` at each corner with the
-clock at 0.9, 1 and 1.1 MHz (core extracted): 76.5, 85.5 and 71.5 us at 1 MHz at tt, ss_cold and ff_hot,
-and 82.8, 91.7 and 78.3 us at 0.9 MHz. The core starts once vdd is good, ready rises after the
+The supply current, the lock time and the start-up rows changed with the power-down, ready and watchdog
+circuits, and their figures above come from `signoff sim` of refcal (`--samples 0`, with the clock at 0.9, 1
+and 1.1 MHz), startup and startup_ramp at each corner (core extracted). The lock times are 76.5, 85.5 and
+71.5 us at 1 MHz at tt, ss_cold and ff_hot, and 82.8, 91.7 and 78.3 us at 0.9 MHz. The core starts once vdd is good, ready rises after the
 watchdog's rise delay, and done rises 58 clocks after the first edge that samples ready. The rows on
 power-down, ready, brown-outs and a stopped clock are in the datasheet, section "Power-down, ready and
 restarts".
