@@ -163,8 +163,8 @@ TC with +-8.5 mV planted at the input pair          at most 150 ppm/C  not run  
 Box TC of each branch, 20 samples, own calibration  at most 150 ppm/C  not run          50.4 to 100.2    not modelled     all
 Mean of the same (reported)                         reported           not run          65.7 to 68.0     not modelled     all
 Supply rejection at 1 MHz, after done               at most -20 dB     not run          -32.3 to -44.6   not modelled     all
-Output noise at 1 kHz (estimate from .noise)        at most 30 pA/rtHz not run          22.7 pA/rtHz     not modelled     tt
-20 mV pp at 1 MHz on vdd, branch 0 peak to peak     at most 0.3 %      not run          0.015 to 0.064 % not modelled     all
+Output noise at 1 kHz (estimate from .noise)        max 30 pA/rtHz     not run          22.7 pA/rtHz     not modelled     tt
+20 mV pp at 1 MHz on vdd, branch 0 peak to peak     at most 0.3 %      not run          0.015-0.064 %    not modelled     all
 Clock running after done, branch 0 peak to peak     at most 0.05 %     not run          < 0.0005 %       not modelled     all
 Other branches while branch 3's line opens          at most 1 %        not run          0.045 to 0.19 %  not modelled     all
 Back within 0.1 % after each edge                   at most 5 us       not run          0 to 2.0 us      not modelled     all
@@ -193,7 +193,7 @@ Same, leakage                                       reported           19.8 nA; 
                                                                                                    ff_hot
 Same, clock running 40 us (en low 100 us there)     reported           0.45 to 12.5 uA             all
 1 ms ramp with rst_n released at its start: lock    at most 100 us     4 us                        ss_cold
-Clock stopped 1 ms at the third decision, least    at least 7.5 uA    11.19 uA                    ff_hot
+Clock stopped 1 ms at the third decision, least     at least 7.5 uA    11.19 uA                    ff_hot
 Same, greatest                                      at most 12.5 uA    12.45 uA                    ff_hot
 Same, lock after the clock returns                  at most 100 us     62.3 to 62.8 us             ff_hot
 Watchdog fall after the last edge, high and low     1.5 to 6 us        2.3 to 3.5 us               five

@@ -207,14 +207,15 @@ Code steps kick pg during the hold
    that follow move it back part of the way, and cal's rising edge moves it by up to 3.6 mV. refcal prints
    the largest move within a calibration interval, from the value just before cal rises, as pg_droop_mv:
 
-   =======  ==========  ==================  ==========  ==================
-   Corner   Nominal mV  20 samples mV       Nominal mV  20 samples mV
-            before the branch filters       with the branch filters
-   =======  ==========  ==================  ==========  ==================
-   tt       0.89        0.88 to 7.99        1.00        0.87 to 4.34
-   ss_cold  0.76        0.53 to 5.84        0.91        not run
-   ff_hot   9.74        1.07 to 10.24       5.15        not run
-   =======  ==========  ==================  ==========  ==================
+   =======  ==============  ==================  ==============  ==================
+   Corner   Before, mV      Before, 20 samples  With filters    With, 20 samples
+   =======  ==============  ==================  ==============  ==================
+   tt       0.89            0.88 to 7.99        1.00            0.87 to 4.34
+   ss_cold  0.76            0.53 to 5.84        0.91            not run
+   ff_hot   9.74            1.07 to 10.24       5.15            not run
+   =======  ==============  ==================  ==============  ==================
+
+   Before and with the branch filters, all in mV.
 
    The first two columns come from ``signoff sim signoff/klarefcal.toml refcal --corner tt,ss_cold,ff_hot
    -j 2`` on the circuit before the branch filters, which also ran the 20 samples at each corner, and the
