@@ -1,7 +1,7 @@
 .subckt kr_supply_good vdd vss pg en good
 * SUPPLY-GOOD DETECTOR
-* good is high while vdd is above about 1.5 V (1.45 to 1.51 V at tt, ss_cold and ff_hot), with 60 to 90 mV
-* of hysteresis, and low whenever en is low. A divider scales vdd to x, and two PNP branches from x cross
+* good is high while vdd is above about 1.5 V (1.454 to 1.530 V at tt, ss_cold and ff_hot in the
+* supply_good bench, schematic), with 58 to 86 mV of hysteresis, and low whenever en is low. A divider scales vdd to x, and two PNP branches from x cross
 * where x reaches a bandgap-like level: below it the one-unit branch's node v1 sits above v2 of the
 * eight-unit branch, above it v2 is higher. The comparator has a bias of its own from a resistor, because good
 * low now turns the core off (pg at vdd): a tail copied from pg would then never see current, and good

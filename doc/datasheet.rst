@@ -72,7 +72,7 @@ at four clocks a bit. It then closes the loop so that the core re-locks at the n
 three low bits again around the first result. The code is held from done until the next reset.
 
 ready is high while en is high, vdd is above the supply-good threshold (kr_supply_good, about 1.5 V with
-60 to 90 mV of hysteresis), the core is above its start-up release and the clock watchdog sees edges. The
+58 to 86 mV of hysteresis), the core is above its start-up release and the clock watchdog sees edges. The
 watchdog's clk_ok rises several microseconds after both the clock and the core are up, so ready also waits
 for a core that regulates. The logic takes ready through two flip-flops, and its search starts only once
 ready is high, so rst_n may be released at any time, even at the start of the supply ramp.
