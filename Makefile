@@ -18,7 +18,9 @@ pytest: deps
 signoff: all
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
+	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \
+	  echo "== $$config: $$(( $$(date +%s) - start )) s wall"; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -88,6 +88,13 @@ end
 SETTLE_WINDOWS = ((45, 50), (55, 60))  # us, early and final
 SETTLE_PPM = 10.0
 
+# CLOCK
+# With the code held and the logic left out, the clock drives only the watchdog and the latch, which serve
+# calibration, so each swept point runs with the clock stopped low, as a chip that stops it after done. At tt,
+# code 32, points at 27 and 100 C read the same four branch currents to the six digits that meas prints with
+# the clock running and stopped, and the stopped run took 14 s against 39 s: each clock edge clears the
+# watchdog's ramps, and ngspice follows every clear with short steps.
+
 
 def fixture(code=None, supply="{vdd}"):
     """The bench fixture, with $ROOT resolved; with a code, the logic is replaced by held levels."""
@@ -177,10 +184,18 @@ def calibrated_code(folder, header, netlist, temp):
     return int("".join("1" if level else "0" for level in levels), 2)
 
 
+def stopped_clock(text):
+    """The fixture with its clock held low, for a sweep of settled points."""
+    text, count = re.subn(r"^VCK ck_src 0 PULSE\(.*\)$", "VCK ck_src 0 0", text, flags=re.M)
+    if count != 1:
+        raise RuntimeError("the clock source not found once in the fixture")
+    return text
+
+
 def sweep_deck(header, netlist, code, points, set_point, supply="{vdd}"):
     loads = " ".join(f"i(vl{b})" for b in range(BRANCHES))
     (early_start, early_stop), (start, stop) = SETTLE_WINDOWS
-    return SWEEP.format(header=header, netlist=netlist, fixture=fixture(code, supply), loads=loads,
+    return SWEEP.format(header=header, netlist=netlist, fixture=stopped_clock(fixture(code, supply)), loads=loads,
                         points=" ".join(f"{point:g}" for point in points), set_point=set_point,
                         start=start, stop=stop, early_start=early_start, early_stop=early_stop)
 

@@ -98,7 +98,8 @@ def window(time, values, span):
 
 
 def reference(time, current, span=REFERENCE):
-    level = float(window(time, current, span).mean())
+    window(time, current, span)  # at least 20 samples
+    level = measure.time_mean(time, current, span[0], span[1])
     if not (math.isfinite(level) and abs(level) > 0):
         raise measure.MeasureError(f"reference current {level} is not a current")
     return level

@@ -6,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from settle import read_columns, settle_time  # noqa: E402
+import measure  # noqa: E402  (settle puts scripts/ on the path)
 
 NAMES = ["idd", "i0", "i1", "i2", "i3", "done", "cal", "t5", "t4", "t3", "t2", "t1", "t0", "pg", "ma", "mb"]
 LOW_WINDOW = (110e-6, 119e-6)
@@ -13,10 +14,8 @@ HIGH_WINDOW = (150e-6, 159e-6)
 
 
 def window_mean(time, values, window):
-    inside = (time >= window[0]) & (time <= window[1])
-    if inside.sum() < 5:
-        raise ValueError(f"too few samples in {window}")
-    return float(values[inside].mean())
+    """Time-weighted mean over window (measure.time_mean); a MeasureError is a ValueError."""
+    return measure.time_mean(time, values, window[0], window[1])
 
 
 def first_rise(time, values, level):

@@ -113,10 +113,10 @@ def code_at_end(wave, vdd):
 
 def finals(time, currents, window=FINAL_WINDOW):
     """Each branch's mean over the last window of the run."""
-    tail = time >= time[-1] - window
-    if tail.sum() < 5:
-        raise SequenceError("too few samples in the final window")
-    return np.array([current[tail].mean() for current in currents])
+    try:
+        return np.array([measure.time_mean(time, current, time[-1] - window, time[-1]) for current in currents])
+    except measure.MeasureError as error:
+        raise SequenceError(f"final window: {error}") from error
 
 
 def lock_time(time, done, currents, vdd, start):
@@ -170,10 +170,11 @@ def extremes_ua(time, currents, start, stop):
 
 
 def mean_between(time, values, start, stop):
-    inside = (np.asarray(time) >= start) & (np.asarray(time) <= stop)
-    if inside.sum() < 5:
-        raise SequenceError(f"too few samples between {start:g} and {stop:g} s")
-    return float(np.asarray(values)[inside].mean())
+    """Time-weighted mean between start and stop (measure.time_mean)."""
+    try:
+        return measure.time_mean(time, values, start, stop)
+    except measure.MeasureError as error:
+        raise SequenceError(str(error)) from error
 
 
 def restarted(time, done, vdd, start):

@@ -15,8 +15,7 @@ def settle_time(time, current, band=0.01, window=5e-6):
         raise ValueError("too few or unequal samples")
     if not np.all(np.isfinite(current)):
         raise ValueError("non-finite current")
-    tail = time >= time[-1] - window
-    final = current[tail].mean()
+    final = measure.time_mean(time, current, time[-1] - window, time[-1])
     if final <= 0:
         raise ValueError(f"final current {final:g} is not positive")
     outside = np.abs(current - final) > band * final
@@ -42,7 +41,7 @@ REGULATION_MV = 20.0
 def regulation(time, current, ma, mb, window=5e-6):
     """Final current, largest tap difference in mV over the window, and whether the core regulates."""
     last = time >= time[-1] - window
-    final = current[last].mean()
+    final = measure.time_mean(time, current, time[-1] - window, time[-1])
     error_mv = np.abs(ma[last] - mb[last]).max() * 1e3
     return final, error_mv, final * 1e6 >= DEAD_UA and error_mv <= REGULATION_MV
 

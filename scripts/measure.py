@@ -84,6 +84,29 @@ def worst_line_reg_pct_per_v(vdds, branches, vnom):
     return max(abs(line_reg_pct_per_v(vdds, branch, vnom)) for branch in _branches(branches))
 
 
+def time_mean(time, values, start, stop, least=5):
+    """The average of values over time from start to stop, weighting each sample by the time it spans.
+
+    A transient's steps crowd around every edge, so a plain mean of the samples inside a window over-weights
+    the edges: a supply current read that way counts each clock edge's spike many times over. The samples
+    are joined by straight lines and the ends of the window interpolated.
+    """
+    time, values = _curve(time, values, "times", "values")
+    start, stop = float(start), float(stop)
+    if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
+        raise MeasureError(f"the window from {start:g} to {stop:g} s is empty")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("the times go backwards")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the window from {start:g} to {stop:g} s leaves the run, {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    if inside.sum() < least:
+        raise MeasureError(f"{inside.sum()} samples between {start:g} and {stop:g} s, fewer than {least}")
+    xs = np.concatenate([[start], time[inside], [stop]])
+    ys = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
+    return float(np.sum((ys[1:] + ys[:-1]) * np.diff(xs)) / 2 / (stop - start))
+
+
 def read_wrdata(path, header=False):
     """Columns of an ngspice wrdata file as an array of shape (rows, columns).
 

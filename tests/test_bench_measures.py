@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -190,3 +191,10 @@ def test_offsets_refuse_a_run_that_never_calibrates():
     late = np.where(time >= 100e-6, 1.8, 0.0)
     with pytest.raises(ValueError):
         offset_post.offsets(time, late, flat, flat, 1.8)
+
+
+def test_the_offset_deck_runs_past_the_window_that_offset_post_reads():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "offset.sp").read_text()
+    stops = re.findall(r"^tran \S+ (\d+(?:\.\d+)?)u\b", deck, flags=re.M)
+    assert len(stops) == 1
+    assert float(stops[0]) * 1e-6 > offset_post.LOW_WINDOW[1]

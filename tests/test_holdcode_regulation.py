@@ -65,7 +65,7 @@ def sweep(tmp_path, monkeypatch):
             assert "v(xdut.ma)" in text and "v(xdut.mb)" in text
             shutil.copy(CASES / case, Path(folder) / "sweep_points")
         monkeypatch.setattr(holdcode, "run", run)
-        monkeypatch.setattr(holdcode, "fixture", lambda code, supply="{vdd}": "")
+        monkeypatch.setattr(holdcode, "fixture", lambda code, supply="{vdd}": "VCK ck_src 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)")
         return holdcode.held_points(tmp_path, "header.spice", "cells.spice", 32, TEMPS, "option temp = $point",
                                     unit=" C")
     return use

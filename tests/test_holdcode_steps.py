@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -45,3 +46,15 @@ def test_the_coarse_box_tc_is_the_box_tc_of_the_chosen_points():
     means = [current.mean(), current[chosen].mean()]
     assert [full, coarse] == pytest.approx(list(spread / means / 150 * 1e6), rel=1e-9)
     assert full - coarse == pytest.approx(0.62, abs=0.01)
+
+
+def test_a_sweep_runs_with_the_clock_stopped_and_the_calibration_with_it_running():
+    sweep = holdcode.sweep_deck("header.spice", "cells.spice", 32, [27, 100], "option temp = $point")
+    assert re.search(r"^VCK ck_src 0 0$", sweep, flags=re.M)
+    assert "PULSE" not in sweep.split("VCK", 1)[1].splitlines()[0]
+    assert re.search(r"^VCK ck_src 0 PULSE\(", holdcode.fixture(), flags=re.M)
+
+
+def test_a_fixture_without_its_clock_fails():
+    with pytest.raises(RuntimeError, match="clock"):
+        holdcode.stopped_clock("VDD vdd_src 0 1.8\n")

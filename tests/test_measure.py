@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from scripts import measure
 from scripts.measure import (MeasureError, box_tc_ppm, line_reg_pct_per_v, read_wrdata, worst_box_tc_ppm,
                              worst_line_reg_pct_per_v)
 
@@ -135,3 +136,48 @@ def test_reads_plain_columns():
 def test_refuses_bad_files(name, header):
     with pytest.raises(MeasureError):
         read_wrdata(CASES / name, header=header)
+
+
+# TIME-WEIGHTED MEAN
+
+def crowded_square(high=3.0, low=1.0):
+    """1 us at high then 3 us at low, with the high part sampled ten times as densely."""
+    high_times = np.linspace(0, 1e-6, 101)
+    low_times = np.linspace(1e-6, 4e-6, 31)[1:]
+    time = np.concatenate([high_times, low_times])
+    values = np.where(time <= 1e-6, high, low)
+    return time, values
+
+
+def test_time_mean_weights_each_sample_by_its_time():
+    time, values = crowded_square()
+    # the plain sample mean is about 2.54; over time it is (3 * 1 + 1 * 3) / 4 = 1.5, plus the 0.1 us step in
+    # which the line joins the two levels: (3 - 1) / 2 * 0.1 / 4 = 0.025
+    assert values.mean() > 2.5
+    assert measure.time_mean(time, values, 0, 4e-6) == pytest.approx(1.525)
+
+
+def test_time_mean_of_a_ramp_interpolates_the_window_ends():
+    time = np.linspace(0, 10e-6, 11)
+    values = time * 1e6  # 0 to 10
+    assert measure.time_mean(time, values, 2.5e-6, 7.5e-6) == pytest.approx(5.0)
+    assert measure.time_mean(time, -values, 2.5e-6, 7.5e-6) == pytest.approx(-5.0)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-6, 2e-6), (1e-6, 5e-6), (2e-6, 2e-6), (3e-6, 1e-6)])
+def test_time_mean_refuses_a_window_outside_the_run_or_empty(start, stop):
+    time, values = crowded_square()
+    with pytest.raises(measure.MeasureError):
+        measure.time_mean(time, values, start, stop)
+
+
+def test_time_mean_refuses_garbled_input():
+    time, values = crowded_square()
+    with pytest.raises(measure.MeasureError):
+        measure.time_mean(time[::-1], values, 0, 4e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.time_mean(time, values[:-1], 0, 4e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.time_mean(time, np.where(values > 2, np.nan, values), 0, 4e-6)
+    with pytest.raises(measure.MeasureError, match="fewer than"):
+        measure.time_mean(time, values, 3.0e-6, 3.15e-6)

@@ -93,7 +93,7 @@ def test_step_figures_of_a_known_kick(tmp_path):
     assert figures[0]["recover"][0] == pytest.approx(0.5e-6, abs=20e-9)
     closed = bench.EVENT_AT + bench.EDGE + bench.OPEN_FOR
     assert figures[1]["recover"][1] == pytest.approx(76e-6 - closed, abs=20e-9)
-    assert figures[2]["peak"] == [0, 0]
+    assert figures[2]["peak"] == pytest.approx([0, 0], abs=1e-9)
 
 
 def test_a_missing_or_garbled_case_fails(tmp_path):

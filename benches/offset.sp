@@ -1,0 +1,12 @@
+* klarefcal offset: supply ramp and calibration with the logic in d_cosim, loads at 0.3 V, to the end of the
+* window after lock that offset_post.py reads (110 to 119 us). refcal.sp runs on to 160 us for the 1.1 V load.
+.include $ROOT/benches/fixture.spice
+
+* Gear integration: trapezoidal steps rejected after a logic edge sent d_cosim's Icarus back in time
+.control
+option method = gear
+save time i(vdd) i(vl0) i(vl1) i(vl2) i(vl3) v(done) v(cal) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.pg) v(xdut.ma) v(xdut.mb)
+tran 10n 120u 0 50n uic
+wrdata refcal_wave i(vdd) i(vl0) i(vl1) i(vl2) i(vl3) v(done) v(cal) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.pg) v(xdut.ma) v(xdut.mb)
+.endc
+.end
