@@ -1,23 +1,32 @@
 .subckt kr_cal_switch vdd vss pg amp_out ma mb inp inn cal clk cmp cal_a clk_ok up
 * CLOCK WATCHDOG
-* Each ramp is cleared on one clock level and charged by a copy of the core current on the other, so a
-* clock that stops at either level lets one ramp cross its inverter's threshold.
-* With pg at vdd a ramp whose clock has stopped floats. The clear switch is long so that the copies' leakage
-* lifts the ramp past the threshold, and the keeper then holds it at vdd. With a short switch the ramp
-* rested near 1 V and its inverter drew 8 uA.
-XWI clkn clk vdd vss kr_cs_inv
-XWHP1 high_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series carry one twentieth of a unit, 0.125 uA
-XWHP2 high_ramp pg high_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XWHC high_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.47 pF reaches the threshold about 3 us after the last rising edge
-XWHN high_ramp clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears in tens of ns while clk is low, l=1 so it leaks less than the copy
-XWHK high_ramp high_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, a fifth of XWHN
-XWHI high_ok high_ramp vdd vss kr_cs_inv
+* Each ramp is cleared on one clock level and charged (or discharged) by a copy of the core current on the
+* other, so a clock that stops at either level lets one ramp cross its inverter's threshold. The clock drives
+* both clear switches itself, with no inverter that switches at every edge (design notes: simulation time).
+*
+* High ramp: cleared to vdd while clk is low, discharged by an NMOS copy while clk is high. Its copy's bias
+* is held at vss while up is low, so powered down the ramp floats to vdd on the clear switch's leakage and
+* its inverter stays at a rail whether the clock stopped high or low.
+XWBP1 bias_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XWLP1: one twentieth of a unit, 0.125 uA, into the NMOS diode
+XWBP2 nbias pg bias_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWBN nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, l=8 so the copy follows it closely
+XWBK nbias upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the copy off while up is low
+XWHD high_ramp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XWBN, 0.125 uA
+XWHC high_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.47 pF falls to the threshold about 3.5 us after the last rising edge
+XWHS high_ramp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears in a few ns while clk is low
+XWHK high_ramp high_stuck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper once stuck, about a fifth of XWHS's drive
+XWHI high_stuck high_ramp vdd vss kr_cs_inv
+XWHJ high_ok high_stuck vdd vss kr_cs_inv
 
-XWLP1 low_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XWHP1
+* Low ramp: cleared to vss while clk is high, charged by a PMOS copy while clk is low. With pg at vdd a ramp
+* whose clock has stopped floats. The clear switch is long so that the copies' leakage lifts the ramp past the
+* threshold, and the keeper then holds it at vdd. With a short switch the ramp rested near 1 V and its
+* inverter drew 8 uA.
+XWLP1 low_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series carry one twentieth of a unit, 0.125 uA
 XWLP2 low_ramp pg low_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XWLC low_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ as XWHC
+XWLC low_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.47 pF reaches the threshold about 3 us after the last falling edge
 XWLN low_ramp clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears while clk is high
-XWLK low_ramp low_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, as XWHK
+XWLK low_ramp low_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, about a fifth of XWLN's drive
 XWLI low_ok low_ramp vdd vss kr_cs_inv
 
 XWS stuck high_ok low_ok vdd vss kr_cs_nand
@@ -28,7 +37,7 @@ XWS stuck high_ok low_ok vdd vss kr_cs_nand
 * release while the amplifier pulls dacp back from the kick of pg's step, and up can chatter there;
 * the delay keeps the logic from starting its search until the core regulates. Once the ramp crosses, XWRK pulls it to vdd so that coupling from
 * the clock cannot make clk_ok chatter on the slow crossing. XWRN outdrives the keeper by about twenty.
-XWRP1 rise_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XWHP1
+XWRP1 rise_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XWLP1
 XWRP2 rise_ramp pg rise_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XWRC rise_ramp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF for about 6 us, twice the fall so that a clock stopped at power-up trips first
 XWRN rise_ramp stuck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
