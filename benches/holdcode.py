@@ -42,13 +42,21 @@ TC_STEPS = {"tc": 5, "tc_mismatch": 15}  # C
 LOGIC_IMAGE = "build/logic/kr_cal_sar_cosim.vvp"
 LOGIC_LINK = "kr_cal_sar_cosim.vvp"
 
+# CALIBRATION
+# Only the code is wanted, so the run stops once done has been high for about half a microsecond: done through
+# 1 MOhm into 1 pF crosses 0.8 V, below half the least supply. A run whose done never rises goes on to 110 us
+# and fails below. At tt (code 32) the run stopped at 77.2 us, in 43 s against 53 s to 110 us.
 CALIBRATE = """* klarefcal calibration for a held-code sweep
 .include {header}
 .include {netlist}
 {fixture}
+* done, delayed, stops the run
+RDL done done_late 1meg
+CDL done_late 0 1p
 .control
 option temp = {temp} method = gear
-save v(vdd) v(done) {bits}
+save v(vdd) v(done) v(done_late) {bits}
+stop when v(done_late) > 0.8
 tran 10n 110u 0 50n uic
 wrdata calibrate_wave v(vdd) v(done) {bits}
 .endc

@@ -120,8 +120,34 @@ ready before the core regulates
 A powered-down watchdog ramp resting mid-rail
    With pg at vdd the copies that charge the watchdog's ramps carry nothing, and a ramp whose clock
    stopped floats. With a short clear switch the ramp rested near 1 V and its inverter drew 8 uA. The
-   clear switches are now 1 um long, so the copies' leakage lifts the ramp past the threshold, and a
-   keeper then holds it at vdd (watchdog bench, off_na).
+   low ramp's clear switch is 1 um long, so the copies' leakage lifts the ramp past the threshold, and a
+   keeper then holds it at vdd (watchdog bench, off_na). The high ramp, cleared to vdd since the change
+   below, has its NMOS copy's bias held at vss while up is low, so it floats up on its clear switch's
+   leakage.
+
+An inverter on the clock and the simulation time
+   The watchdog first cleared its high ramp through an NMOS driven by an inverter on the clock. That
+   inverter switched at every edge, and each clear decayed through the switch with a time constant of
+   about 5 ns; ngspice, whose truncation tolerance d_cosim's presence cuts to trtol = 1, followed both with
+   short steps, about 40 time points an edge against about 14 with the watchdog's clock inputs tied off
+   (scratch copies of the refcal run at tt, after lock, 100 us each). A whole-circuit calibration took
+   three times as long as before the watchdog, and CI on a clean clone ran past 60 minutes (the 20-sample
+   benches at three corners). Longer clear switches (4 and 8 um) made it worse, about 1100 time points
+   in 10 us against 992, and 0.15 um ones better by 11 %. The high ramp is now cleared to vdd by a PMOS on
+   the clock itself and discharged by an NMOS copy of the core current, with no inverter: 650 time points
+   in 10 us after lock against 992, the refcal run at tt in 88 s against 203 s (three side by side, with
+   the solver change of the next entry), and the same iout, lock time and code. Its figures stand in the
+   datasheet (watchdog bench at five corners).
+
+Window means over crowded steps
+   The refcal, offset and sequence measurements averaged a window by the plain mean of its samples. A
+   transient's steps crowd around each clock edge, so the edges' spikes of supply current were counted
+   many times over: idd read 41.98 uA at tt by the sample mean against 40.31 uA averaged over time (the
+   same run), and moved by 2.4 % at tt and 8 % at ff_hot when ngspice's truncation tolerance changed,
+   while the branch currents did not move in the printed digits. The off current with the clock running
+   read 0.45 to 12.5 uA, with no circuit to explain it. Every window mean is now weighted by time
+   (measure.time_mean); the refcal run at tt reads idd 40.48 uA and the sequence bench's clocked off
+   current 16.2 nA at tt.
 
 The watchdog bench's sign reader
    The watchdog bench first held amp_out 0.3 V below vdd. At fs and 125 C the replica of M1 in the sign
@@ -317,6 +343,15 @@ Planted offset lost on the extracted amplifier
    because Magic numbers its devices and the pair is drawn as fingers. The bench now reads kr_amp from
    the simulated netlist, takes every MOS device gated on inp with its drain or source on dacp, and alters
    each finger. A netlist with no such device fails the bench.
+
+The solver and the held-code sweeps
+   Each whole-circuit run uses KLU in place of ngspice's default Sparse 1.3 ([spice] options): the same
+   figures to every printed digit on the refcal run at tt, in 109 s against 147 s side by side. A held-code
+   sweep point now runs with the clock stopped, since with the logic left out the clock drives only the
+   watchdog and the latch: at tt, code 32, points at 27 and 100 C gave the same four branch currents to
+   six digits, in 14 s against 39 s. The calibration before a sweep stops once done has been high for
+   about half a microsecond (77.2 us at tt, against a fixed 110 us), and the offset bench runs to 120 us,
+   the end of the window that it reads. The tc_mismatch run at tt took 112 s against about 350 s.
 
 Paths with capitals
    From a checkout whose path held capitals, the tc and line benches crashed. They wrote the logic

@@ -58,3 +58,14 @@ def test_a_sweep_runs_with_the_clock_stopped_and_the_calibration_with_it_running
 def test_a_fixture_without_its_clock_fails():
     with pytest.raises(RuntimeError, match="clock"):
         holdcode.stopped_clock("VDD vdd_src 0 1.8\n")
+
+
+def test_the_calibration_stops_on_done_delayed_below_half_the_least_supply(tmp_path, monkeypatch):
+    monkeypatch.setattr(holdcode, "link_logic", lambda folder: None)
+    deck = holdcode.calibrate_deck(tmp_path, "header.spice", "cells.spice", 27)
+    assert re.search(r"^RDL done done_late 1meg$", deck, flags=re.M)
+    assert re.search(r"^CDL done_late 0 1p$", deck, flags=re.M)
+    threshold = float(re.search(r"^stop when v\(done_late\) > (\S+)$", deck, flags=re.M).group(1))
+    assert 0 < threshold < 1.62 / 2
+    # the stop is set before the run it stops, and the run still has its own end
+    assert deck.index("stop when") < deck.index("tran 10n 110u")
