@@ -53,6 +53,7 @@ CALIBRATE = """* klarefcal calibration for a held-code sweep
 * done, delayed, stops the run
 RDL done done_late 1meg
 CDL done_late 0 1p
+.option klu
 .control
 option temp = {temp} method = gear
 save v(vdd) v(done) v(done_late) {bits}
@@ -67,6 +68,7 @@ SWEEP = """* klarefcal held-code sweep, one settled transient a point
 .include {header}
 .include {netlist}
 {fixture}
+.option klu
 .param supply = {{vdd}}
 .control
 save {loads} v(xdut.ma) v(xdut.mb)

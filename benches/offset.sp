@@ -1,6 +1,8 @@
 * klarefcal offset: supply ramp and calibration with the logic in d_cosim, loads at 0.3 V, to the end of the
 * window after lock that offset_post.py reads (110 to 119 us). refcal.sp runs on to 160 us for the 1.1 V load.
 .include $ROOT/benches/fixture.spice
+* KLU solves the transient (design notes, "The solver and the held-code sweeps")
+.option klu
 
 * Gear integration: trapezoidal steps rejected after a logic edge sent d_cosim's Icarus back in time
 .control

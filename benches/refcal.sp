@@ -1,5 +1,7 @@
 * klarefcal whole circuit: supply ramp, calibration with the logic in d_cosim, loads at 0.3 V then 1.1 V
 .include $ROOT/benches/fixture.spice
+* KLU solves the transient (design notes, "The solver and the held-code sweeps")
+.option klu
 
 * Gear integration: trapezoidal steps rejected after a logic edge sent d_cosim's Icarus back in time
 .control

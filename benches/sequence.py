@@ -32,6 +32,7 @@ DECK = """* klarefcal sequence: {case}
 .include {header}
 .include {netlist}
 {fixture}
+.option klu
 .control
 option temp = {temp} method = gear
 save {vectors}

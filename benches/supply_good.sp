@@ -3,9 +3,9 @@
 .param icore=10u
 
 * SUPPLY
-* Slow ramp up and down for the thresholds, a settled point at 1.8 V, the 1 us dip to 1.0 V, and en
-* falling at 540 us for the off current
-Vsup vdd 0 pwl(0 0 200u 1.98 220u 1.98 420u 0 430u 1.8 480u 1.8 481u 1.0 491u 1.0 492u 1.8)
+* Slow ramp up to the specification's highest supply and down for the thresholds, a settled point at the
+* corner's supply, the 1 us dip from there to 1.0 V, and en falling at 540 us for the off current
+Vsup vdd 0 pwl(0 0 200u 1.98 220u 1.98 420u 0 430u {vdd} 480u {vdd} 481u 1.0 491u 1.0 492u {vdd})
 Vsense vdd vddc 0
 Vctl ctl 0 pwl(0 1 540u 1 541u 0)
 Ben en 0 v=v(vdd)*v(ctl)

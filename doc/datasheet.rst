@@ -79,10 +79,10 @@ ready is high, so rst_n may be released at any time, even at the start of the su
 
 A brown-out (vdd below the supply-good threshold, or the core below its start-up return point) takes ready
 low, and the logic starts the whole sequence again once ready returns. A clock that stops at either level
-takes the watchdog's clk_ok low 2.3 to 3.5 us after its last edge (watchdog bench, schematic, at tt, ss_cold,
-ff_hot, sf_cold_low and fs_hot_high). That ends the calibration configuration at once (cal_a, which drives
+takes the watchdog's clk_ok low 2.0 to 3.5 us after its last edge (watchdog bench, schematic, at tt, ss_cold,
+ff_hot, sf_cold_low, fs_hot_high and ff_hot_low_lowres). That ends the calibration configuration at once (cal_a, which drives
 every calibration switch in kr_amp, kr_trim_dac and kr_cal_switch, is cal while the clock is alive), so the
-loop closes whole at the trial code, and ready falls. clk_ok returns 5 to 7.4 us after the clock does,
+loop closes whole at the trial code, and ready falls. clk_ok returns 4.9 to 7.4 us after the clock does,
 several clocks, so the logic always sees the fall and restarts. Outside calibration the amplifier's loop
 stays closed, so on a stopped clock the core keeps regulating at the trial code.
 
@@ -95,7 +95,7 @@ Each branch takes its gate from pg through its own filter of two 1 MOhm sections
 so supply ripple above a few tens of kilohertz reaches the branch's gate-source voltage only weakly, and a
 branch whose line opens does not kick the others through pg. A switch shorts each filter while done is low,
 so during the calibration and after any restart the branches follow pg directly. The calibration flip-flop is
-clocked only while cal is high, so the block draws no clock current after done.
+clocked only while cal is high; after done the clock drives only the watchdog's two clear switches.
 
 The lock time is set by the start-up, the watchdog's rise delay and the logic rather than by the core's
 settling. The whole-circuit bench (refcal) ramps the supply over 10 us and releases rst_n at 11 us. The core
@@ -147,7 +147,7 @@ Parameter                                           Limit              Schematic
 Output current, each branch, 0.3 V and 1.1 V        9.5 to 10.5 uA     9.977 to 9.988   9.977 to 9.989   9.989            tt
 Output current, each branch                         7.5 to 12.5 uA     8.740 to 11.58   8.781 to 11.51   8.747 to 11.58   all
 Output-current sigma over mean, 20 samples          at most 1.7 %      not run          0.85 %           not modelled     tt
-Supply current, less the 40 uA delivered            at most 70 uA      not rerun        42.0 uA          not modelled     tt
+Supply current, less the 40 uA delivered            at most 70 uA      not rerun        40.5 uA          not modelled     tt
 Ramp start to lock, 0.9 to 1.1 MHz                  at most 100 us     not rerun        66.8 to 91.7 us  not modelled     all
 Box temperature coefficient, -25 to 125 C           at most 150 ppm/C  55.0 to 57.5     55.0 to 57.4     55.9 to 58.5     all
 Box temperature coefficient at typical (stretch)    at most 60 ppm/C   55.0             55.0             56.1             tt
@@ -196,8 +196,8 @@ Same, clock running 40 us (en low 100 us there)     reported           0.45 to 1
 Clock stopped 1 ms at the third decision, least     at least 7.5 uA    11.19 uA                    ff_hot
 Same, greatest                                      at most 12.5 uA    12.45 uA                    ff_hot
 Same, lock after the clock returns                  at most 100 us     62.3 to 62.8 us             ff_hot
-Watchdog fall after the last edge, high and low     1.5 to 6 us        2.3 to 3.5 us               five
-Watchdog rise after the clock or the core returns   3 to 10 us         5.0 to 7.4 us               five
+Watchdog fall after the last edge, high and low     1.5 to 6 us        2.0 to 3.5 us               six
+Watchdog rise after the clock or the core returns   3 to 10 us         4.9 to 7.4 us               six
 Supply-good rise on a slow ramp                     1.40 to 1.60 V     1.454 to 1.530 V            all
 Supply-good fall; hysteresis                        at least 1.25 V;   1.396 to 1.443 V;           all
                                                     at least 40 mV     58 to 86 mV

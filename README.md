@@ -44,7 +44,7 @@ specification's are our own in `signoff/klarefcal.toml`.
 | Output current, each branch into 0.3 V and 1.1 V | 9.5 to 10.5 uA | 9.977 to 9.988 uA | 9.977 to 9.989 uA | 9.989 uA | tt |
 | Output current at every corner | 7.5 to 12.5 uA | 8.740 to 11.58 uA | 8.781 to 11.51 uA | 8.747 to 11.58 uA | all corners |
 | Output-current sigma over mean, 20 samples | at most 1.7 % | not run | 0.85 % | | tt |
-| Supply current, less the 40 uA delivered | at most 70 uA | not rerun | 42.0 uA | | tt |
+| Supply current, less the 40 uA delivered | at most 70 uA | not rerun | 40.5 uA | | tt |
 | Ramp start to lock and 1 % settling, clock 0.9 to 1.1 MHz | at most 100 us | not rerun | 66.8 to 91.7 us | | all corners |
 | Box temperature coefficient, -25 to 125 C | at most 150 ppm/C | 55.0 to 57.5 ppm/C | 55.0 to 57.4 ppm/C | 55.9 to 58.5 ppm/C | all corners |
 | Box temperature coefficient at typical (stretch) | at most 60 ppm/C | 55.0 ppm/C | 55.0 ppm/C | 56.1 ppm/C | tt |
@@ -76,8 +76,10 @@ decision at ff_hot the loop closes at the trial code and a branch reaches 12.45 
 
 The supply current, the lock time and the start-up rows changed with the power-down, ready and watchdog
 circuits, and their figures above come from `signoff sim` of refcal (`--samples 0`, with the clock at 0.9, 1
-and 1.1 MHz), startup and startup_ramp at each corner (core extracted). The lock times are 76.5, 85.5 and
-71.5 us at 1 MHz at tt, ss_cold and ff_hot, and 82.8, 91.7 and 78.3 us at 0.9 MHz. The core starts once vdd is good, ready rises after the
+and 1.1 MHz), startup and startup_ramp at each corner (core extracted). The lock times are 76.5, 84.5 and
+71.5 us at 1 MHz at tt, ss_cold and ff_hot, and 82.8, 91.7 and 78.3 us at 0.9 MHz. The supply current is
+averaged over time (design notes, "Window means over crowded steps"); the plain mean of the samples read
+42.0 uA. The core starts once vdd is good, ready rises after the
 watchdog's rise delay, and done rises 58 clocks after the first edge that samples ready. The rows on
 power-down, ready, brown-outs and a stopped clock are in the datasheet, section "Power-down, ready and
 restarts".
