@@ -106,17 +106,20 @@ def start_lines(state, card):
     return "\n".join(f"{card} v({node})={volts:.9g}" for node, volts in sorted(state.items()))
 
 
-def settle_point(folder, header, netlist, code, temp, state=None):
+def settle_point(folder, header, netlist, code, temp, state=None, clock=True):
     """One settled transient at temp, from the supply ramp or continued from a saved state.
 
     A saved state is applied as .ic without uic, so the operating point at the new temperature starts with every
-    node of the circuit held where the last point left it, and the transient then releases them.
+    node of the circuit held where the last point left it, and the transient then releases them. With clock
+    False the clock is held low, as in the held-code sweeps.
     Returns (temp, branch currents, V(ma), V(mb)) and the state at its end.
     """
     if state is None:
         fixture, start, uic = holdcode.fixture(code), "", "uic"
     else:
         fixture, start, uic = steady_fixture(code), start_lines(state, ".ic"), ""
+    if not clock:
+        fixture = holdcode.stopped_clock(fixture)
     folder = Path(folder)
     for name in ("point", "state.raw"):
         (folder / name).unlink(missing_ok=True)

@@ -9,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
+import held_state  # noqa: E402
 import holdcode  # noqa: E402
 import measure  # noqa: E402
 
@@ -27,6 +28,11 @@ NOISE_HZ = [1e3, 1e6]
 # source stepping fail. That state is not settled: its current is 0.04 % and its noise at 10 Hz 16 % off the
 # Newton solution, which tighter tolerances leave unchanged. A .nodeset on pg, a and b near the started state
 # lets Newton converge directly, and the op check still judges the state that was found.
+# Once the power-down, supply-good and watchdog circuits were added, Newton from those three nodes failed at
+# ss_cold and at sf and ss, -25 C, 1.62 V, and ngspice's transient-op fallback returned an unsettled state with
+# pcas near 0.09 V and branch 0 at 2.4 to 2.8 uA. The op is now seeded with every node of the circuit from a
+# settled held-code transient at the corner (held_state.settle_point, clock stopped), and the three-node seed
+# stays for a deck built without one.
 NODESET = ".nodeset v(xdut.pg)={pg:.3f} v(xdut.a)={vbe:.3f} v(xdut.b)={vbe:.3f}"
 PG_BELOW_SUPPLY = 0.77  # V at 27 C
 VBE = 0.72  # V at 27 C, on a and b
@@ -107,14 +113,16 @@ def nodeset(vdd, temp):
     return NODESET.format(pg=vdd - (PG_BELOW_SUPPLY + shift), vbe=VBE + shift)
 
 
-def deck(header, netlist, vdd, temp, code=CODE):
+def deck(header, netlist, vdd, temp, code=CODE, state=None):
+    """The deck; state, {node: volts} of a settled transient, seeds the op at every node in place of three."""
     supplies = ["vdd", "vhd"] + highs(code)
     points = [POINT.format(load=load, tag=tag(load), rout_hz=ROUT_HZ, psrr_start=PSRR_BAND[0], psrr_stop=PSRR_BAND[1],
                            supply_on="\n".join(f"alter {name} acmag = 1" for name in supplies),
                            supply_off="\n".join(f"alter {name} acmag = 0" for name in supplies),
                            noise_start=NOISE_BAND[0], noise_stop=NOISE_BAND[1])
               for load in LOADS]
-    return DECK.format(header=header, netlist=netlist, fixture=ac_fixture(code), nodeset=nodeset(vdd, temp),
+    seed = held_state.start_lines(state, ".nodeset") if state else nodeset(vdd, temp)
+    return DECK.format(header=header, netlist=netlist, fixture=ac_fixture(code), nodeset=seed,
                        points="\n".join(points))
 
 
@@ -289,7 +297,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     try:
-        holdcode.run(deck(header, netlist, vdd, temp), folder, "output_ac")
+        _, state = held_state.settle_point(folder, header, netlist, CODE, temp, clock=False)
+        holdcode.run(deck(header, netlist, vdd, temp, state=state), folder, "output_ac")
         results = [(load, figures(folder, load)) for load in LOADS]
         lines = report(results)
     except (RuntimeError, measure.MeasureError) as error:

@@ -201,9 +201,13 @@ Watchdog rise after the clock or the core returns   3 to 10 us         4.9 to 7.
 Supply-good rise on a slow ramp                     1.40 to 1.60 V     1.454 to 1.530 V            all
 Supply-good fall; hysteresis                        at least 1.25 V;   1.396 to 1.443 V;           all
                                                     at least 40 mV     58 to 86 mV
+Supply-good detector's current, at the corner's     at most 5 uA       2.15 to 4.93 uA             all
+supply
 ==================================================  =================  ==========================  ========
 
-"five" is tt, ss_cold, ff_hot, sf_cold_low and fs_hot_high. At fs_hot_high good rises at 1.583 V, and the
+"six" is tt, ss_cold, ff_hot, sf_cold_low, fs_hot_high and ff_hot_low_lowres (ff, 125 C, 1.62 V, low
+resistors). The detector's current at ff_hot, 4.93 uA at 1.98 V, was 4.4 uA when the bench settled it at
+1.8 V. At fs_hot_high good rises at 1.583 V, and the
 crossings configuration bounds it at 1.60 V. With the clock stopped at the first pass's third decision the
 loop closes at the trial code, 40 against the final 32 at ff_hot, which holds the branch at 105.1 % of
 its final current, and the closing adds a transient of about 2.7 % for a microsecond: 12.45 uA against the

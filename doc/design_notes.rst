@@ -345,8 +345,13 @@ Planted offset lost on the extracted amplifier
    each finger. A netlist with no such device fails the bench.
 
 The solver and the held-code sweeps
-   Each whole-circuit run uses KLU in place of ngspice's default Sparse 1.3 ([spice] options): the same
-   figures to every printed digit on the refcal run at tt, in 109 s against 147 s side by side. A held-code
+   The whole-circuit transient decks (refcal, offset, the held-code calibration and sweeps, sequence) use
+   KLU in place of ngspice's default Sparse 1.3: the same figures to every printed digit on the refcal run
+   at tt, in 109 s against 147 s side by side. Set for every bench, it broke two: ngspice runs no noise
+   analysis with KLU (output_ac), and at ff, 125 C, 1.62 V with low or high resistors the loop bench's
+   operating point went astray, a loop gain of 32.9 dB with its unity gain at 0.5 kHz against 82.9 dB with
+   Sparse (``signoff run signoff/klarefcal_crossings.toml``). The AC and operating-point benches keep
+   Sparse. A held-code
    sweep point now runs with the clock stopped, since with the logic left out the clock drives only the
    watchdog and the latch: at tt, code 32, points at 27 and 100 C gave the same four branch currents to
    six digits, in 14 s against 39 s. The calibration before a sweep stops once done has been high for

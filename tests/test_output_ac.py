@@ -203,3 +203,27 @@ def test_the_command_exits_non_zero_without_figures(tmp_path, monkeypatch, capsy
     with pytest.raises(SystemExit, match="output_ac: .*no such file"):
         output_ac.main()
     assert " = " not in capsys.readouterr().out
+
+
+def test_a_settled_state_seeds_every_node_in_place_of_three():
+    state = {"xdut.pg": 0.8123, "xdut.pcas": 0.5512, "xdut.a": 0.7301, "vdd": 1.62}
+    text = output_ac.deck("h", "c", 1.62, -25, state=state)
+    for node, volts in state.items():
+        assert f".nodeset v({node})={volts:.9g}" in text
+    assert ".nodeset v(xdut.pg)=0.762" not in text
+
+
+def test_the_command_settles_a_state_before_its_deck(tmp_path, monkeypatch):
+    for name, value in (("DIR", tmp_path), ("HEADER", "header.spice"), ("NETLIST", "cells.spice"), ("VDD", "1.62"),
+                        ("TEMP", "-25")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    calls = []
+    monkeypatch.setattr(output_ac.held_state, "settle_point",
+                        lambda folder, header, netlist, code, temp, clock=True: calls.append((code, temp, clock)) or
+                        ((temp, [1e-5] * 4, 0.5, 0.5), {"xdut.pcas": 0.55}))
+    decks = []
+    monkeypatch.setattr(output_ac.holdcode, "run", lambda text, folder, name: decks.append(text))
+    with pytest.raises(SystemExit):
+        output_ac.main()  # nothing was written, so the figures fail
+    assert calls == [(output_ac.CODE, -25.0, False)]
+    assert ".nodeset v(xdut.pcas)=0.55" in decks[0]
