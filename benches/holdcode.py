@@ -202,9 +202,9 @@ def stopped_clock(text):
     return text
 
 
-def sweep_deck(header, netlist, code, points, set_point, supply="{vdd}"):
+def sweep_deck(header, netlist, code, points, set_point, supply="{vdd}", windows=SETTLE_WINDOWS):
     loads = " ".join(f"i(vl{b})" for b in range(BRANCHES))
-    (early_start, early_stop), (start, stop) = SETTLE_WINDOWS
+    (early_start, early_stop), (start, stop) = windows
     return SWEEP.format(header=header, netlist=netlist, fixture=stopped_clock(fixture(code, supply)), loads=loads,
                         points=" ".join(f"{point:g}" for point in points), set_point=set_point,
                         start=start, stop=stop, early_start=early_start, early_stop=early_stop)
@@ -239,7 +239,7 @@ def check_regulated(points, ma, mb, bound_mv=REGULATION_MV, unit=""):
     return float(np.max(np.abs(apart)))
 
 
-def check_settled(points, early, final, bound_ppm=SETTLE_PPM, unit=""):
+def check_settled(points, early, final, bound_ppm=SETTLE_PPM, unit="", windows=SETTLE_WINDOWS):
     """Largest change of branch 0 between the early and the final window in ppm; an unsettled point raises."""
     points, early, final = (np.atleast_1d(np.asarray(values, dtype=float)) for values in (points, early, final))
     if not len(points) or points.ndim != 1 or early.shape != points.shape or final.shape != points.shape:
@@ -250,7 +250,7 @@ def check_settled(points, early, final, bound_ppm=SETTLE_PPM, unit=""):
     for point, ppm in zip(points, change):
         if ppm > bound_ppm:
             raise RuntimeError(f"not settled at {point:g}{unit}: branch 0 moved {ppm:.1f} ppm over the last "
-                               f"{SETTLE_WINDOWS[1][1] - SETTLE_WINDOWS[0][1]} us, more than {bound_ppm:g}")
+                               f"{windows[1][1] - windows[0][1]} us, more than {bound_ppm:g}")
     return float(change.max())
 
 
@@ -262,9 +262,9 @@ def trim_bound_mv(code):
 
 
 def held_points(folder, header, netlist, code, points, set_point, supply="{vdd}", edit=None, unit="",
-                bound_mv=REGULATION_MV):
+                bound_mv=REGULATION_MV, windows=SETTLE_WINDOWS):
     """The swept points, each branch's current and the largest tap difference in mV, every point regulated."""
-    text = sweep_deck(header, netlist, code, points, set_point, supply)
+    text = sweep_deck(header, netlist, code, points, set_point, supply, windows)
     if edit:
         text = edit(text)
     (folder / "sweep_points").unlink(missing_ok=True)
@@ -273,12 +273,14 @@ def held_points(folder, header, netlist, code, points, set_point, supply="{vdd}"
     if data.shape != (len(points), 4 + BRANCHES) or not np.allclose(data[:, 0], points):
         raise RuntimeError(f"sweep_points holds {data.shape}, not the {len(points)} points asked for")
     apart = check_regulated(data[:, 0], data[:, 1 + BRANCHES], data[:, 2 + BRANCHES], bound_mv=bound_mv, unit=unit)
-    check_settled(data[:, 0], data[:, 3 + BRANCHES], data[:, 1], unit=unit)
+    check_settled(data[:, 0], data[:, 3 + BRANCHES], data[:, 1], unit=unit, windows=windows)
     return data[:, 0], [data[:, 1 + b] for b in range(BRANCHES)], apart
 
 
-def held_sweep(folder, header, netlist, code, points, set_point, supply="{vdd}", edit=None, bound_mv=REGULATION_MV):
-    axis, currents, _ = held_points(folder, header, netlist, code, points, set_point, supply, edit, bound_mv=bound_mv)
+def held_sweep(folder, header, netlist, code, points, set_point, supply="{vdd}", edit=None, bound_mv=REGULATION_MV,
+               windows=SETTLE_WINDOWS):
+    axis, currents, _ = held_points(folder, header, netlist, code, points, set_point, supply, edit, bound_mv=bound_mv,
+                                    windows=windows)
     return axis, currents
 
 

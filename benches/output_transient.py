@@ -38,6 +38,7 @@ DECK = """* klarefcal branch outputs after done, code held: {case}
 .include {header}
 .include {netlist}
 {fixture}
+.option klu
 .control
 option temp = {temp} method = gear
 save v(done) i(vl0) i(vl1) i(vl2) i(vl3)

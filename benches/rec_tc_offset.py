@@ -105,6 +105,7 @@ CALIBRATE = """* klarefcal calibration with a planted input-pair threshold shift
 .include {header}
 .include {netlist}
 {fixture}
+.option klu
 .control
 option temp = 27 method = gear
 {plant}
@@ -114,6 +115,13 @@ wrdata calibrate_wave v(vdd) v(done) v(cal) v(xdut.ma) v(xdut.mb) {bits}
 .endc
 .end
 """
+
+
+# SETTLING
+# With -8.5 mV planted at ss_cold, branch 0 still moved 10.2 ppm between the sweep's two windows at 90 C and
+# 19.4 ppm at 125 C (holdcode.SETTLE_WINDOWS, 50 and 60 us), against the 10 ppm that a settled point may move.
+# These points therefore run 40 us longer, under the same bound.
+PLANTED_WINDOWS = ((85, 90), (95, 100))  # us, early and final
 
 
 def plant_lines(devices, shift_mv):
@@ -169,7 +177,8 @@ def main():
     # HELD-CODE SWEEP
     holdcode.SWEEP = with_plant(holdcode.SWEEP, plant)
     temps = np.arange(-25, 126, 5)
-    axis, currents = holdcode.held_sweep(folder, header, netlist, code, temps, "option temp = $point")
+    axis, currents = holdcode.held_sweep(folder, header, netlist, code, temps, "option temp = $point",
+                                         windows=PLANTED_WINDOWS)
 
     print(f"shift_mv = {shift_mv:.4f}")
     print(f"raw_mv = {raw:.4f}")

@@ -4,17 +4,19 @@
 * other, so a clock that stops at either level lets one ramp cross its inverter's threshold. The clock drives
 * both clear switches itself, with no inverter that switches at every edge (design notes: simulation time).
 *
-* High ramp: cleared to vdd while clk is low, discharged by an NMOS copy while clk is high. Its copy's bias
-* is held at vss while up is low, so powered down the ramp floats to vdd on the clear switch's leakage and
-* its inverter stays at a rail whether the clock stopped high or low.
+* High ramp: cleared to vdd while clk is low, discharged by an NMOS copy while clk is high. While up is low
+* (powered down, or the core not yet up) XWHU holds the ramp at vdd and XWBK the copy off, so the inverter
+* stays at a rail whether the clock stopped high or low. Left floating, the ramp rested where the leakages
+* balance, 0.96 V at tt, and its inverter drew 11.6 uA (watchdog bench, off_na).
 XWBP1 bias_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XWLP1: one twentieth of a unit, 0.125 uA, into the NMOS diode
 XWBP2 nbias pg bias_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XWBN nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, l=8 so the copy follows it closely
-XWBK nbias upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the copy off while up is low
+XWBK nbias upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the copy off while up is low, so XWHU carries nothing
 XWHD high_ramp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XWBN, 0.125 uA
 XWHC high_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.47 pF falls to the threshold about 3.5 us after the last rising edge
 XWHS high_ramp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears in a few ns while clk is low
 XWHK high_ramp high_stuck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper once stuck, about a fifth of XWHS's drive
+XWHU high_ramp up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XWHS, on while up is low
 XWHI high_stuck high_ramp vdd vss kr_cs_inv
 XWHJ high_ok high_stuck vdd vss kr_cs_inv
 

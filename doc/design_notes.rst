@@ -163,7 +163,9 @@ The supply-good detector with no core current
    about 1.2 V the pair has no headroom and only the small pull-down on out2 acts; that pull-down now takes
    both the bias and pg, whose copy is large in a dip. With the pull-down from pg alone good stayed high
    down to 1.02 V at sf, -25 C with the core off. The detector's supply current rose from 1.9 to 3.0 uA at
-   tt and 4.4 uA at ff_hot.
+   tt and 4.4 uA at ff_hot. The bench first settled and dipped every corner from 1.8 V; it now does so from
+   the corner's supply, and the current at ff_hot, 1.98 V, is 4.93 uA against the 5 uA row (dip fall
+   2.20 us at ss_cold from 1.62 V, supply_good bench, schematic).
 
 Branches after a brown-out
    A dip to 1.0 V starves the core, and the loop drives pg towards vss. The logic restarts, done falls and
@@ -327,6 +329,16 @@ Operating point of the broken loop
    scripts/corner_grid.py. Seeds 0.95 and 1.05 V below vdd also converged at the eight corners of the two
    configurations. The phase margin at sf, -25 C and 1.62 V moved from 85.84 to 85.63 degrees
    (``signoff sim signoff/klarefcal_crossings.toml loop --corner sf_cold_low``).
+
+The AC bench's operating point after the power-down circuits
+   With the power-down, supply-good and watchdog circuits in the netlist, the output_ac bench's op, seeded
+   on pg, a and b alone, failed Newton, gmin and source stepping at ss_cold and at sf and ss, -25 C,
+   1.62 V, and ngspice's transient-op fallback returned an unsettled state: pcas near 0.09 V, pg 0.06 V
+   below the branch gates, and branch 0 at 2.4 to 2.8 uA, which the bench's op check refused. A seed on
+   pcas as well gave the same state. The bench now first settles a held-code transient at the corner with
+   the clock stopped (as a held-code sweep point) and seeds the op with every node of its end state; the
+   three corners and the five crossings then converge to the started state (psrr_1m -32.15 dB at ss_cold,
+   ``signoff sim`` of output_ac, core extracted).
 
 alter takes no expression
    ngspice's alter refused a vector expression as its value ("no such vector"). The planted-offset bench
