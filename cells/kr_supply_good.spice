@@ -1,7 +1,7 @@
 .subckt kr_supply_good vdd vss pg en good
 * SUPPLY-GOOD DETECTOR
-* good is high while vdd is above about 1.5 V (1.474 to 1.526 V at tt, ss_cold and ff_hot in the
-* supply_good bench, schematic), with 62 to 140 mV of hysteresis, and low whenever en is low. A divider scales vdd to x, and two PNP branches from x cross
+* good is high while vdd is above about 1.5 V (1.458 to 1.514 V at tt, ss_cold and ff_hot in the
+* supply_good bench, schematic), with 82 to 102 mV of hysteresis, and low whenever en is low. A divider scales vdd to x, and two PNP branches from x cross
 * where x reaches a bandgap-like level: below it the one-unit branch's node v1 sits above v2 of the
 * eight-unit branch, above it v2 is higher. The comparator has a bias of its own from a resistor, because good
 * low now turns the core off (pg at vdd): a tail copied from pg would then never see current, and good
@@ -10,9 +10,8 @@
 XIE enb en vdd vss kr_sg_inv
 XSW vde enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm against the divider's megohm
 
-* DIVIDER: 18 units of 51 kOhm above x, about 1.5 uA at 1.8 V. XHY shorts the top one while good is high,
-* which lifts x and sets the hysteresis. Across two units it gave 183 mV at ss_cold with the comparator's
-* present sizes, and good fell at 1.31 V there, 1.25 V with the core at half its current.
+* DIVIDER: 18 units of 51 kOhm above x, about 1.5 uA at 1.8 V. XHY shorts the top two while good is high,
+* which lifts x and sets the hysteresis.
 XRT1 vde t1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRT2 t1 t2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRT3 t2 t3 vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -31,7 +30,7 @@ XRT15 t14 t15 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRT16 t15 t16 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRT17 t16 t17 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRT18 t17 x vss sky130_fd_pr__res_high_po w=0.35 l=50
-XHY t1 goodb vde vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a few kOhm across 51 kOhm
+XHY t2 goodb vde vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a few kOhm across 102 kOhm
 
 * BRANCH A: four units into one PNP
 XRA1 x a1 vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -74,19 +73,21 @@ XBC bp vde sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF holds the bias against sup
 * The crossing moves v2 - v1 by only about 47 mV for each volt of vdd (24 mV at 1.8 V), so the threshold
 * carries the comparator's offset twentyfold. With the pair at w=4 l=2 and the mirrors at w=1 l=4 the rise
 * threshold spread by 113 mV (sigma of 20 mismatch samples at tt), and good never rose at 1.8 V in 2 of the
-* refcal bench's 20 samples. Every matched device now has sixteen times the area at the same W/L: 26 mV at
-* tt, 14 mV at ss_cold, 36 mV at fs, 125 C, 1.98 V (supply_good bench, 20 samples, schematic).
+* refcal bench's 20 samples. Every matched device now has four times the area at the same W/L: 55 mV at tt,
+* 42 mV at ss_cold, 84 mV at fs, 125 C, 1.98 V (supply_good bench, 20 samples, schematic). Sixteen times
+* gave 27 and 14 mV at tt and ss_cold, but its gates charge so slowly on the tail's 0.26 uA that good rose
+* about 14 us later at power-up, and the lock at ss_cold and 0.9 MHz took 105 us (design notes).
 XCT s bp vde vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the tail, 0.26 uA at 1.8 V
 XCTP s pg vde vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a tenth of a core unit, 0.25 uA more while the core runs, as the first detector had
-XCP1 da v1 s s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt pair so that it works with its inputs near 0.7 V at 1.25 V supply; 128 um2 for its offset
-XCP2 db v2 s s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCNA da da vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode loads, 64 um2 each for matching with the mirrors below
-XCNB db db vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCP1 da v1 s s sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt pair so that it works with its inputs near 0.7 V at 1.25 V supply; 32 um2 for its offset
+XCP2 db v2 s s sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCNA da da vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode loads, 16 um2 each for matching with the mirrors below
+XCNB db db vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XCNM pm da vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies side A's current to the PMOS mirror
-XCPM pm pm vde vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCPO out2 pm vde vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out2 goes high where side A's copy exceeds side B's
-XCNO out2 db vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCNM pm da vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies side A's current to the PMOS mirror
+XCPM pm pm vde vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPO out2 pm vde vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ out2 goes high where side A's copy exceeds side B's
+XCNO out2 db vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * A small pull-down from the bias and from pg: out2 stays low until side A clearly wins. Below about
 * 1.2 V the pair has no headroom, and this pull-down alone takes out2 low. Taken from pg alone, it
 * vanished with the core off, and at sf, -25 C good then stayed high down to 1.02 V on a slow ramp; from

@@ -164,8 +164,30 @@ The supply-good detector with no core current
    both the bias and pg, whose copy is large in a dip. With the pull-down from pg alone good stayed high
    down to 1.02 V at sf, -25 C with the core off. The detector's supply current rose from 1.9 to 3.0 uA at
    tt and 4.4 uA at ff_hot. The bench first settled and dipped every corner from 1.8 V; it now does so from
-   the corner's supply, and the current at ff_hot, 1.98 V, is 4.93 uA against the 5 uA row (dip fall
+   the corner's supply, and the current at ff_hot, 1.98 V, was 4.93 uA against the 5 uA row (dip fall
    2.20 us at ss_cold from 1.62 V, supply_good bench, schematic).
+
+The supply-good threshold under mismatch
+   In the first run of the whole configuration, good never rose at 1.8 V in 2 of the refcal bench's 20
+   mismatch samples at tt, so the block stayed powered down, and 4 of the offset bench's 20 at ss_cold
+   and 10 of the tc_mismatch bench's 60 failed the same way. The detector's crossing moves v2 - v1 by only
+   about 47 mV a volt of vdd (24 mV at 1.8 V), so the comparator's offset reaches the threshold twentyfold:
+   over 20 samples of the supply_good bench the rise threshold spread from 1.254 to 1.727 V at tt (sigma
+   113 mV). With the pair and every mirror at four times the area, sigma was 55 mV at tt, 42 mV at ss_cold
+   and 84 mV at fs, 125 C, 1.98 V. At sixteen times, 27 and 14 mV, but the hysteresis grew to 183 mV at
+   ss_cold, and with the core at half its current good read 1.248 V with vdd below 1.25 V there
+   (supply_good_starved). With XHY across one divider unit instead of two the sixteenfold detector met
+   every nominal row (sigma 26 mV at tt, 14 mV at ss_cold, 36 mV at fs, 125 C, 1.98 V), but its gates,
+   sixteen times larger on the same 0.26 uA tail, charge so slowly that good rose about 14 us later at
+   power-up: lock at ss_cold took 98.5 us at 1 MHz and 105.0 us at 0.9 MHz (refcal, no samples), against
+   100 us. A tail of 2.5 times the current from the same bias current (the diode and the tail swapped in
+   size) widened the spread again (46 mV at tt) and failed the starved row at ss_cold; a ninefold detector
+   with that tail spread by 63 mV at tt. The detector kept is the fourfold one with XHY across two units
+   (sigma 55, 42 and 84 mV; rise 1.458 to 1.514 V and hysteresis 82 to 102 mV at the three corners, every
+   nominal row met there and at sf, -25 C, 1.62 V and fs, 125 C, 1.98 V). Left open: at fs, 125 C its
+   sigma of 84 mV reaches the least supply of 1.62 V from a nominal 1.543 V within one sigma, and in single
+   samples with the core at half its current good reads up to 0.37 V with vdd below 1.25 V at ss_cold. A
+   detector with more than 47 mV a volt between its inputs would need less area for the same spread.
 
 Branches after a brown-out
    A dip to 1.0 V starves the core, and the loop drives pg towards vss. The logic restarts, done falls and
