@@ -100,9 +100,9 @@ clocked only while cal is high; after done the clock drives only the watchdog's 
 The lock time is set by the start-up, the watchdog's rise delay and the logic rather than by the core's
 settling. The whole-circuit bench (refcal) ramps the supply over 10 us and releases rst_n at 11 us. The core
 starts once vdd is good, ready rises after the watchdog's rise delay, and done rises 58 clocks after the
-first edge that samples ready: 76.5, 85.5 and 71.5 us after the ramp starts at tt, ss_cold and ff_hot at
-1 MHz, and 82.8, 91.7 and 78.3 us at 0.9 MHz (``signoff sim signoff/klarefcal.toml refcal --samples 0`` at
-each corner, core extracted).
+first edge that samples ready: 78.5, 89.5 and 72.5 us after the ramp starts at tt, ss_cold and ff_hot at
+1 MHz, and 83.9, 96.1 and 79.5 us at 0.9 MHz (``signoff sim signoff/klarefcal.toml refcal --samples 0`` at
+each corner, core extracted, with the supply-good detector as it now is).
 
 Calibration timing, in rising clk edges, counting as 1 the first edge after rst_n is released that
 samples ready high:
@@ -148,7 +148,7 @@ Output current, each branch, 0.3 V and 1.1 V        9.5 to 10.5 uA     9.977 to 
 Output current, each branch                         7.5 to 12.5 uA     8.740 to 11.58   8.781 to 11.51   8.747 to 11.58   all
 Output-current sigma over mean, 20 samples          at most 1.7 %      not run          0.85 %           not modelled     tt
 Supply current, less the 40 uA delivered            at most 70 uA      not rerun        40.5 uA          not modelled     tt
-Ramp start to lock, 0.9 to 1.1 MHz                  at most 100 us     not rerun        66.8 to 91.7 us  not modelled     all
+Ramp start to lock, 0.9 to 1.1 MHz                  at most 100 us     not rerun        67.7 to 96.1 us  not modelled     all
 Box temperature coefficient, -25 to 125 C           at most 150 ppm/C  55.0 to 57.5     55.0 to 57.4     55.9 to 58.5     all
 Box temperature coefficient at typical (stretch)    at most 60 ppm/C   55.0             55.0             56.1             tt
 TC sigma, 20 samples, own calibration (stretch)     at most 40 ppm/C   not run          not run          5.1              tt
@@ -157,7 +157,7 @@ Model against transistors, largest current error    at most 1 %                 
 Residual input offset, 20 samples                   at most 0.5 mV     not run          0.34 mV worst    not modelled     all
 Uncalibrated input offset, sigma of 20 samples      reported           not run          0.92 to 0.93 mV  not modelled     all
 Phase margin, filters in and shorted                at least 50 deg    not rerun        73.7 to 96.4     not modelled     all
-Start-up, 10 us ramp, codes 000000, 100000, 111111  at most 100 us     not rerun        13.8 to 25.4 us  not modelled     all
+Start-up, 10 us ramp, codes 000000, 100000, 111111  at most 100 us     not rerun        13.8 to 32.6 us  not modelled     all
 Start-up after ramps of 1 us and 1 ms               at most 100 us     not rerun        0 to 18.6 us     not modelled     all
 TC with +-8.5 mV planted at the input pair          at most 150 ppm/C  not run          67.1 to 99.9     not modelled     all
 Box TC of each branch, 20 samples, own calibration  at most 150 ppm/C  not run          50.4 to 100.2    not modelled     all
@@ -191,7 +191,8 @@ Highest branch after the dip, en, en in the search  at most 120 %      102.6 to 
 Supply current 50 us after en falls, clock stopped  at most 100 nA     22.6 nA                     tt
 Same, leakage                                       reported           19.8 nA; 2.89 uA            ss_cold;
                                                                                                    ff_hot
-Same, clock running 40 us (en low 100 us there)     reported           0.45 to 12.5 uA             all
+Same, clock running again 15 us (en low 70 us)      reported           16.2 nA; 13.3 nA;           tt; ss_cold;
+                                                                       2.74 uA                     ff_hot
 1 ms ramp with rst_n released at its start: lock    at most 100 us     4 us                        ss_cold
 Clock stopped 1 ms at the third decision, least     at least 7.5 uA    11.19 uA                    ff_hot
 Same, greatest                                      at most 12.5 uA    12.45 uA                    ff_hot
@@ -214,7 +215,9 @@ rises at 1.543 V, and the crossings configuration bounds it at 1.60 V; with that
 loop closes at the trial code, 40 against the final 32 at ff_hot, which holds the branch at 105.1 % of
 its final current, and the closing adds a transient of about 2.7 % for a microsecond: 12.45 uA against the
 corner band's 12.5 uA, with W at 2 (12.51 uA in the run with W at 8). The off current with the clock
-running is printed, not bounded.
+running is printed, not bounded; it is averaged over time (design notes, "Window means over crowded
+steps"), and the off-current figures come from the first whole run of signoff/klarefcal.toml after that
+change (``signoff run``, core extracted).
 
 The temperature coefficient is the box method, (max - min) / (mean x 150 C), with the code held from a
 27 C calibration, so it includes the drift of the trim step. Start-up after a fast or slow ramp is

@@ -137,7 +137,10 @@ An inverter on the clock and the simulation time
    the clock itself and discharged by an NMOS copy of the core current, with no inverter: 650 time points
    in 10 us after lock against 992, the refcal run at tt in 88 s against 203 s (three side by side, with
    the solver change of the next entry), and the same iout, lock time and code. Its figures stand in the
-   datasheet (watchdog bench at five corners).
+   datasheet (watchdog bench at six corners). A 0.15 um clear switch on the low ramp as well, with a
+   pull-up while up is low, gave 14715 time points against 13957 on the same run, and was dropped. The
+   high ramp first floated while powered down with the clock stopped high; it rested at 0.96 V at tt and
+   its inverter drew 11.6 uA, so XWHU now holds it at vdd while up is low (2.7 nA).
 
 Window means over crowded steps
    The refcal, offset and sequence measurements averaged a window by the plain mean of its samples. A
@@ -385,7 +388,9 @@ The solver and the held-code sweeps
    analysis with KLU (output_ac), and at ff, 125 C, 1.62 V with low or high resistors the loop bench's
    operating point went astray, a loop gain of 32.9 dB with its unity gain at 0.5 kHz against 82.9 dB with
    Sparse (``signoff run signoff/klarefcal_crossings.toml``). The AC and operating-point benches keep
-   Sparse. A held-code
+   Sparse. ngspice's xtrtol = 7, which gives back the truncation tolerance that d_cosim cuts to 1, ran the
+   refcal run at tt 1.8 times faster, but Icarus then stopped on "time reversal in Icarus Shim VPI" at
+   77.5 us, so it is not used. A held-code
    sweep point now runs with the clock stopped, since with the logic left out the clock drives only the
    watchdog and the latch: at tt, code 32, points at 27 and 100 C gave the same four branch currents to
    six digits, in 14 s against 39 s. The calibration before a sweep stops once done has been high for

@@ -45,7 +45,7 @@ specification's are our own in `signoff/klarefcal.toml`.
 | Output current at every corner | 7.5 to 12.5 uA | 8.740 to 11.58 uA | 8.781 to 11.51 uA | 8.747 to 11.58 uA | all corners |
 | Output-current sigma over mean, 20 samples | at most 1.7 % | not run | 0.85 % | | tt |
 | Supply current, less the 40 uA delivered | at most 70 uA | not rerun | 40.5 uA | | tt |
-| Ramp start to lock and 1 % settling, clock 0.9 to 1.1 MHz | at most 100 us | not rerun | 66.8 to 91.7 us | | all corners |
+| Ramp start to lock and 1 % settling, clock 0.9 to 1.1 MHz | at most 100 us | not rerun | 67.7 to 96.1 us | | all corners |
 | Box temperature coefficient, -25 to 125 C | at most 150 ppm/C | 55.0 to 57.5 ppm/C | 55.0 to 57.4 ppm/C | 55.9 to 58.5 ppm/C | all corners |
 | Box temperature coefficient at typical (stretch) | at most 60 ppm/C | 55.0 ppm/C | 55.0 ppm/C | 56.1 ppm/C | tt |
 | TC sigma over 20 samples, own calibration (stretch) | at most 40 ppm/C | | | 5.1 ppm/C | tt |
@@ -53,7 +53,7 @@ specification's are our own in `signoff/klarefcal.toml`.
 | Model against transistors, largest current error | at most 1 % | | 0.20 to 0.68 % | | all corners |
 | Residual input offset, 20 samples | at most 0.5 mV | not run | 0.34 mV worst | | all corners |
 | Phase margin of the amplifier loop, filters in and shorted | at least 50 deg | not rerun | 73.7 to 96.4 deg | | all corners |
-| Start-up settling at codes 000000, 100000, 111111 | at most 100 us | not rerun | 13.8 to 25.4 us | | all corners |
+| Start-up settling at codes 000000, 100000, 111111 | at most 100 us | not rerun | 13.8 to 32.6 us | | all corners |
 | Start-up after 1 us and 1 ms ramps, from the ramp's end | at most 100 us | not rerun | 0 to 18.6 us | | all corners |
 | Box TC of every branch in 20 samples, own 27 C calibration | at most 150 ppm/C | not run | 50.4 to 100.2 ppm/C, means 65.7 to 68.0 | | all corners |
 | TC with +-8.5 mV planted at the input pair | at most 150 ppm/C | not run | 67.1 to 99.9 ppm/C | | all corners |
@@ -76,8 +76,10 @@ decision at ff_hot the loop closes at the trial code and a branch reaches 12.45 
 
 The supply current, the lock time and the start-up rows changed with the power-down, ready and watchdog
 circuits, and their figures above come from `signoff sim` of refcal (`--samples 0`, with the clock at 0.9, 1
-and 1.1 MHz), startup and startup_ramp at each corner (core extracted). The lock times are 76.5, 84.5 and
-71.5 us at 1 MHz at tt, ss_cold and ff_hot, and 82.8, 91.7 and 78.3 us at 0.9 MHz. The supply current is
+and 1.1 MHz), startup and startup_ramp at each corner (core extracted). The lock times are 78.5, 89.5 and
+72.5 us at 1 MHz at tt, ss_cold and ff_hot, and 83.9, 96.1 and 79.5 us at 0.9 MHz, with the supply-good
+detector's comparator at four times its first area; start-up at ss_cold was rerun with it (25.7 to 32.6 us),
+tt and ff_hot were not. The supply current is
 averaged over time (design notes, "Window means over crowded steps"); the plain mean of the samples read
 42.0 uA. The core starts once vdd is good, ready rises after the
 watchdog's rise delay, and done rises 58 clocks after the first edge that samples ready. The rows on
