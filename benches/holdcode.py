@@ -94,8 +94,11 @@ end
 # the 0.44 MOhm of the cascode bias and settles with a time constant of about 4 us from far off, which at
 # ff_hot and 1.62 V leaves 15 ppm on the branch current at 50 us and 1 ppm at 60 us, while line regulation is
 # a change of about 0.01 % over the supply range. Every point is therefore averaged 10 us earlier as well, and
-# the two must agree within SETTLE_PPM.
-SETTLE_WINDOWS = ((45, 50), (55, 60))  # us, early and final
+# the two must agree within SETTLE_PPM. With the supply-good detector's comparator at four times its first
+# area the core starts a few microseconds later after the ramp, and at ss_cold branch 0 still moved 10.3 ppm
+# at 125 C in the tc bench, and up to 22.8 ppm in single tc_mismatch samples, between 50 and 60 us; the
+# windows are now 20 us later.
+SETTLE_WINDOWS = ((65, 70), (75, 80))  # us, early and final
 SETTLE_PPM = 10.0
 
 # CLOCK

@@ -355,6 +355,14 @@ Operating point of the broken loop
    configurations. The phase margin at sf, -25 C and 1.62 V moved from 85.84 to 85.63 degrees
    (``signoff sim signoff/klarefcal_crossings.toml loop --corner sf_cold_low``).
 
+Held-code sweeps after the slower supply-good detector
+   With the detector's comparator at four times its first area, the core starts a few microseconds later
+   after the supply ramp of each held-code sweep point. In the first clean-clone CI run after that change
+   (``.ci/run``, core extracted) branch 0 still moved 10.3 ppm between 50 and 60 us at ss_cold and 125 C in
+   the tc and model benches, and up to 22.8 ppm in 13 of the 60 tc_mismatch runs at ss_cold, against the
+   10 ppm that a settled point may move; the detector's own spread left one offset sample at ss_cold with
+   cal never rising. The sweep windows are now 20 us later, (65, 70) and (75, 80) us, under the same bound.
+
 The AC bench's operating point after the power-down circuits
    With the power-down, supply-good and watchdog circuits in the netlist, the output_ac bench's op, seeded
    on pg, a and b alone, failed Newton, gmin and source stepping at ss_cold and at sf and ss, -25 C,

@@ -123,9 +123,9 @@ def test_settling_bound_and_garbled_input():
 
 def test_the_sweep_deck_measures_both_windows():
     text = holdcode.sweep_deck("header.spice", "cells.spice", 32, TEMPS, "option temp = $point")
-    assert "tran 20n 60u 0 100n uic" in text
-    assert "meas tran i0 avg i(vl0) from=55u to=60u" in text
-    assert "meas tran early0 avg i(vl0) from=45u to=50u" in text
+    assert "tran 20n 80u 0 100n uic" in text
+    assert "meas tran i0 avg i(vl0) from=75u to=80u" in text
+    assert "meas tran early0 avg i(vl0) from=65u to=70u" in text
 
 
 # CODES HELD AWAY FROM A CALIBRATION
