@@ -191,6 +191,10 @@ The supply-good threshold under mismatch
    sigma of 84 mV reaches the least supply of 1.62 V from a nominal 1.543 V within one sigma, and in single
    samples with the core at half its current good reads up to 0.37 V with vdd below 1.25 V at ss_cold. A
    detector with more than 47 mV a volt between its inputs would need less area for the same spread.
+   In the whole circuit the fourfold detector still left the block off in one of the offset bench's 20
+   samples at ss_cold (clean-clone CI run) and in 2 of the tc_mismatch bench's 20 at ss, 1.62 V, 27 C
+   (``signoff sim signoff/klarefcal.toml tc_mismatch --corner ss_cold``): cal never rose and the code stayed
+   at 100000. Those rows fail until the detector is redesigned.
 
 Branches after a brown-out
    A dip to 1.0 V starves the core, and the loop drives pg towards vss. The logic restarts, done falls and

@@ -67,6 +67,12 @@ specification's are our own in `signoff/klarefcal.toml`.
 | Logic bench failures and unknowns after reset | 0 | 0 and 0 | | | RTL, Icarus |
 | Routed logic slack (slow, fast, 5 % derate) | at least 0 ns | setup 793.6 ns, hold 0.146 ns | | | stock flow |
 
+Not signed off: the supply-good detector's threshold spreads under mismatch (sigma 42 mV at ss_cold), and in
+single mismatch samples at ss and 1.62 V good never rises, so the block stays off. In the last clean-clone CI
+run (`.ci/run`, 72 minutes) that failed one of the offset bench's 60 runs, and `signoff sim` of tc_mismatch at
+ss_cold left 2 of 20 samples uncalibrated; the offset and tc_samples rows fail until the detector is
+redesigned (design notes, "The supply-good threshold under mismatch").
+
 One row of our own is not met. At the crossing of ff, 125 C and 1.62 V with low resistors the supply
 rejection at 1 MHz into 1.1 V is -19.9 dB against -20 dB, because the output stack has about 0.5 V for two
 devices there. Three changes were tried and dropped, and the row stands in `signoff/pending` (design notes,
