@@ -82,7 +82,7 @@ def ripple_fixture(code, clock):
     text = held_fixture(code, STEP_LOADS[0])
     if clock:
         return text
-    text = substitute(text, r"^VCK ck_src 0 PULSE\(.*\)$", "VCK ck_src 0 0", "the clock")
+    text = holdcode.stopped_clock(text)
     return substitute(text, r"^VDD vdd_src 0 PWL\(0 0 10u \{vdd\}\)$",
                       f"VDD vdd_ramp 0 PWL(0 0 10u {{vdd}})\nVRIP vdd_src vdd_ramp SIN(0 {RIPPLE_VPP / 2:g} "
                       f"{RIPPLE_HZ:g} {EVENT_AT:g})", "the supply ramp")

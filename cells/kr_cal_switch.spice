@@ -9,7 +9,7 @@
 * stays at a rail whether the clock stopped high or low. Left floating, the ramp rested where the leakages
 * balance, 0.96 V at tt, and its inverter drew 11.6 uA (watchdog bench, off_na).
 XWBP1 bias_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XWLP1: one twentieth of a unit, 0.125 uA, into the NMOS diode
-XWBP2 nbias pg bias_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWBP2 nbias pg bias_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second of the pair, as XWBP1
 XWBN nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, l=8 so the copy follows it closely
 XWBK nbias upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the copy off while up is low, so XWHU carries nothing
 XWHD high_ramp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XWBN, 0.125 uA
@@ -25,7 +25,7 @@ XWHJ high_ok high_stuck vdd vss kr_cs_inv
 * threshold, and the keeper then holds it at vdd. With a short switch the ramp rested near 1 V and its
 * inverter drew 8 uA.
 XWLP1 low_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series carry one twentieth of a unit, 0.125 uA
-XWLP2 low_ramp pg low_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWLP2 low_ramp pg low_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second of the pair, as XWLP1
 XWLC low_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.47 pF reaches the threshold about 3 us after the last falling edge
 XWLN low_ramp clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears while clk is high
 XWLK low_ramp low_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, about a fifth of XWLN's drive

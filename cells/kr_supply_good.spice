@@ -80,14 +80,14 @@ XBC bp vde sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF holds the bias against sup
 XCT s bp vde vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the tail, 0.26 uA at 1.8 V
 XCTP s pg vde vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a tenth of a core unit, 0.25 uA more while the core runs, as the first detector had
 XCP1 da v1 s s sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt pair so that it works with its inputs near 0.7 V at 1.25 V supply; 32 um2 for its offset
-XCP2 db v2 s s sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCP2 db v2 s s sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XCP1
 XCNA da da vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode loads, 16 um2 each for matching with the mirrors below
-XCNB db db vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCNB db db vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XCNA
 
 XCNM pm da vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies side A's current to the PMOS mirror
-XCPM pm pm vde vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPM pm pm vde vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the PMOS mirror, 16 um2 as the NMOS ones
 XCPO out2 pm vde vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ out2 goes high where side A's copy exceeds side B's
-XCNO out2 db vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCNO out2 db vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies side B's current, as XCNB
 * A small pull-down from the bias and from pg: out2 stays low until side A clearly wins. Below about
 * 1.2 V the pair has no headroom, and this pull-down alone takes out2 low. Taken from pg alone, it
 * vanished with the core off, and at sf, -25 C good then stayed high down to 1.02 V on a slow ramp; from

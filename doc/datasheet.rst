@@ -208,7 +208,8 @@ supply
 
 "six" is tt, ss_cold, ff_hot, sf_cold_low, fs_hot_high and ff_hot_low_lowres (ff, 125 C, 1.62 V, low
 resistors). The supply-good figures are of the detector with its comparator at four times the first
-cut's area (design notes, "The supply-good threshold under mismatch"); over 20 mismatch samples its rise
+cut's area (``signoff sim`` of the supply_good bench at each corner, schematic; design notes, "The
+supply-good threshold under mismatch"); over 20 mismatch samples its rise
 threshold spreads by 55 mV at tt, 42 mV at ss_cold and 84 mV at fs_hot_high (sigma). At fs_hot_high good
 rises at 1.543 V, and the crossings configuration bounds it at 1.60 V; with that spread a part at fs,
 125 C may not see good at the least supply of 1.62 V, which is open. With the clock stopped at the first pass's third decision the
