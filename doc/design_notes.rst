@@ -170,6 +170,13 @@ The supply-good detector with no core current
    the corner's supply, and the current at ff_hot, 1.98 V, was 4.93 uA against the 5 uA row (dip fall
    2.20 us at ss_cold from 1.62 V, supply_good bench, schematic).
 
+Loop, start-up and line at the skewed processes after the watchdog and detector changes
+   Run once at sf and fs, each at -25 and 125 C and at 1.62 and 1.98 V, and at tt (``signoff run`` of a
+   scratch configuration with the crossings' cells and benches, core extracted, other leaves schematic): phase
+   margin 71.35 to 94.01 degrees (least at fs, -25 C, 1.62 V), the amplifier's own gain 80.30 to 95.68 dB
+   (least at fs, 125 C, 1.62 V, 0.3 dB above the 80 dB that the crossings bound at fs, 125 C, 1.98 V), start-up
+   15.2 to 31.8 us, line regulation 0.0028 to 0.0314 %/V. No operating-point margin bench exists yet.
+
 The supply-good threshold under mismatch
    In the first run of the whole configuration, good never rose at 1.8 V in 2 of the refcal bench's 20
    mismatch samples at tt, so the block stayed powered down, and 4 of the offset bench's 20 at ss_cold
