@@ -72,7 +72,7 @@ at four clocks a bit. It then closes the loop so that the core re-locks at the n
 three low bits again around the first result. The code is held from done until the next reset.
 
 ready is high while en is high, vdd is above the supply-good threshold (kr_supply_good, about 1.5 V with
-82 to 102 mV of hysteresis), the core is above its start-up release and the clock watchdog sees edges. The
+74 to 102 mV of hysteresis), the core is above its start-up release and the clock watchdog sees edges. The
 watchdog's clk_ok rises several microseconds after both the clock and the core are up, so ready also waits
 for a core that regulates. The logic takes ready through two flip-flops, and its search starts only once
 ready is high, so rst_n may be released at any time, even at the start of the supply ramp.
@@ -87,7 +87,7 @@ several clocks, so the logic always sees the fall and restarts. Outside calibrat
 stays closed, so on a stopped clock the core keeps regulating at the trial code.
 
 en low powers the block down: a PMOS pulls pg to vdd, which turns off every copy of the core current and
-every branch, the start-up device's path is opened, the supply-good divider is cut, and ready falls, which
+every branch, the start-up device's path is opened, the supply-good branches are cut, and ready falls, which
 holds the logic in reset. When en rises, the start-up device pulls pg and the cascode bias pcas down
 together, the core starts again, and the logic calibrates again from the start.
 
@@ -199,21 +199,20 @@ Same, greatest                                      at most 12.5 uA    12.45 uA 
 Same, lock after the clock returns                  at most 100 us     62.3 to 62.8 us             ff_hot
 Watchdog fall after the last edge, high and low     1.5 to 6 us        2.0 to 3.5 us               six
 Watchdog rise after the clock or the core returns   3 to 10 us         4.9 to 7.4 us               six
-Supply-good rise on a slow ramp                     1.40 to 1.60 V     1.458 to 1.514 V            all
-Supply-good fall; hysteresis                        at least 1.25 V;   1.376 to 1.412 V;           all
-                                                    at least 40 mV     82 to 102 mV
-Supply-good detector's current, at the corner's     at most 5 uA       2.13 to 4.86 uA             all
+Supply-good rise on a slow ramp                     1.40 to 1.60 V     1.450 to 1.548 V            all
+Supply-good fall; hysteresis                        at least 1.25 V;   1.348 to 1.447 V;           all
+                                                    at least 40 mV     74 to 102 mV
+Supply-good detector's current, at the corner's     at most 5 uA       1.95 to 4.45 uA             all
 supply
 ==================================================  =================  ==========================  ========
 
 "six" is tt, ss_cold, ff_hot, sf_cold_low, fs_hot_high and ff_hot_low_lowres (ff, 125 C, 1.62 V, low
-resistors). The supply-good figures are of the detector with its comparator at four times the first
-cut's area (``signoff sim`` of the supply_good bench at each corner, schematic; design notes, "The
-supply-good threshold under mismatch"); over 20 mismatch samples its rise
-threshold spreads by 55 mV at tt, 42 mV at ss_cold and 84 mV at fs_hot_high (sigma). At fs_hot_high good
-rises at 1.543 V, and the crossings configuration bounds it at 1.60 V; with that spread a part at fs,
-125 C may not see good at the least supply of 1.62 V, which is open. With the clock stopped at the first pass's third decision the
-loop closes at the trial code, 40 against the final 32 at ff_hot, which holds the branch at 105.1 % of
+resistors). The supply-good figures are of the detector with both branches hung from vdd and its comparator's
+pair at w=16 l=8 (``signoff sim`` of the supply_good bench at each corner, schematic; design notes, "The
+supply-good threshold under mismatch"). Over 20 mismatch samples its rise threshold spreads by 19 mV at tt,
+16 mV at ss_cold, 21 mV at ff_hot and 35 mV at fs_hot_high (sigma), the highest sample at 1.637 V at
+fs_hot_high, where the supply is 1.98 V, and 1.565 V at ff_hot_low_lowres, where it is 1.62 V.
+With the clock stopped at the first pass's third decision the loop closes at the trial code, 40 against the final 32 at ff_hot, which holds the branch at 105.1 % of
 its final current, and the closing adds a transient of about 2.7 % for a microsecond: 12.45 uA against the
 corner band's 12.5 uA, with W at 2 (12.51 uA in the run with W at 8). The off current with the clock
 running is printed, not bounded; it is averaged over time (design notes, "Window means over crowded

@@ -201,7 +201,39 @@ The supply-good threshold under mismatch
    In the whole circuit the fourfold detector still left the block off in one of the offset bench's 20
    samples at ss_cold (clean-clone CI run) and in 2 of the tc_mismatch bench's 20 at ss, 1.62 V, 27 C
    (``signoff sim signoff/klarefcal.toml tc_mismatch --corner ss_cold``): cal never rose and the code stayed
-   at 100000. Those rows fail until the detector is redesigned.
+   at 100000. Those rows failed until the detector was redesigned as below.
+
+   The offset reaches the threshold through the ratio of the two branch currents as much as through
+   delta-VBE: with both branches below one shared divider, a millivolt at the comparator moves that ratio
+   by about the millivolt over the drop across branch A's own resistor (71 mV), and the divider multiplies
+   what follows. Runs of the supply_good bench, 20 samples at tt, schematic, sigma of the rise threshold:
+
+   - current ratio 8 and delta-VBE VT ln 64 below the same divider: 55 mV, no better;
+   - no divider, each branch straight from vdd, ratio 4 and 8 (delta-VBE VT ln 32 and ln 64): 29 and
+     28 mV, with the fourfold comparator;
+   - with ratio 4 and XHY moved to branch B: 40 mV; then the pair at four times the area alone: 33 mV;
+     the mirrors at four times alone: 27 mV; four times the area of the resistors, or of the PNPs: 40
+     and 35 mV; the pair and the mirrors at four times: 20 mV; the pair at four times and the mirrors
+     twice as long at the same width: 21 mV.
+
+   The detector kept hangs both branches from vdd at a current ratio of about 4 (14 and 57 units of
+   100 kOhm), with XHY across three units of branch B for the hysteresis and the comparator's pair at
+   w=16 l=8 and its mirrors at w=2 l=16. Its rise threshold is 1.458, 1.450 and 1.514 V at tt, ss_cold and
+   ff_hot (sigma 19, 16 and 21 mV), hysteresis 74 to 102 mV, and at the crossings 1.482 V at sf_cold_low,
+   1.548 V at fs_hot_high (sigma 35 mV), 1.514 V at ff_hot_low_lowres and 1.448 V at ss_cold_lowres, with
+   every nominal row met (supply_good bench). The larger comparator did not delay good on a 10 us ramp
+   (9.6 us after the ramp's start at ss_cold, 6.8 us at tt, on a scratch deck of the fixture's ramp), and
+   the lock at ss_cold took 92.5 us at 1 MHz and 98.3 us at 0.9 MHz (refcal, no samples). The offset bench
+   at ss_cold calibrated all 20 samples (residual at most 0.19 mV).
+
+   Two things stay open. The fall at ss_cold is set by the comparator running out of headroom rather than
+   by the crossing: the pair's sources sit about 10 mV below vdd near 1.29 V there, so the hysteresis
+   grows to 102 mV and the fall spreads more (sigma 24 mV, least 1.317 V). And on the slow ramp up, out2
+   has only femtoampere pull-downs below about 0.85 V at -25 C, and follows vdd through its capacitances
+   to about 0.38 V: in single samples good then reads up to 0.35 V at 0.6 V at ss_cold, and at
+   sf_cold_low it rises for about 2 us near 0.82 V. A 50 fF capacitor on out2 held it below 40 mV, but slowed the comparator so much that the fall
+   at ss_cold dropped to 1.232 V and the dip row took 10.5 us, so it was dropped. The glitch stands in
+   ``signoff/pending``.
 
 Branches after a brown-out
    A dip to 1.0 V starves the core, and the loop drives pg towards vss. The logic restarts, done falls and
