@@ -100,8 +100,8 @@ clocked only while cal is high; after done the clock drives only the watchdog's 
 The lock time is set by the start-up, the watchdog's rise delay and the logic rather than by the core's
 settling. The whole-circuit bench (refcal) ramps the supply over 10 us and releases rst_n at 11 us. The core
 starts once vdd is good, ready rises after the watchdog's rise delay, and done rises 58 clocks after the
-first edge that samples ready: 78.5, 89.5 and 72.5 us after the ramp starts at tt, ss_cold and ff_hot at
-1 MHz, and 83.9, 96.1 and 79.5 us at 0.9 MHz (``signoff sim signoff/klarefcal.toml refcal --samples 0`` at
+first edge that samples ready: 83.5, 92.5 and 74.5 us after the ramp starts at tt, ss_cold and ff_hot at
+1 MHz, 90.6, 98.3 and 80.6 us at 0.9 MHz, and 78.6, 87.7 and 69.6 us at 1.1 MHz (``signoff sim signoff/klarefcal.toml refcal --samples 0`` at
 each corner, core extracted, with the supply-good detector as it now is).
 
 Calibration timing, in rising clk edges, counting as 1 the first edge after rst_n is released that
@@ -146,9 +146,9 @@ Parameter                                           Limit              Schematic
 ==================================================  =================  ===============  ===============  ===============  ========
 Output current, each branch, 0.3 V and 1.1 V        9.5 to 10.5 uA     9.977 to 9.988   9.977 to 9.989   9.989            tt
 Output current, each branch                         7.5 to 12.5 uA     8.740 to 11.58   8.781 to 11.51   8.747 to 11.58   all
-Output-current sigma over mean, 20 samples          at most 1.7 %      not run          0.85 %           not modelled     tt
-Supply current, less the 40 uA delivered            at most 70 uA      not rerun        40.5 uA          not modelled     tt
-Ramp start to lock, 0.9 to 1.1 MHz                  at most 100 us     not rerun        67.7 to 96.1 us  not modelled     all
+Output-current sigma over mean, 20 samples          at most 1.7 %      not run          0.73 %           not modelled     tt
+Supply current, less the 40 uA delivered            at most 70 uA      not rerun        40.2 uA          not modelled     tt
+Ramp start to lock, 0.9 to 1.1 MHz                  at most 100 us     not rerun        69.6 to 98.3 us  not modelled     all
 Box temperature coefficient, -25 to 125 C           at most 150 ppm/C  55.0 to 57.5     55.0 to 57.4     55.9 to 58.5     all
 Box temperature coefficient at typical (stretch)    at most 60 ppm/C   55.0             55.0             56.1             tt
 TC sigma, 20 samples, own calibration (stretch)     at most 40 ppm/C   not run          not run          5.1              tt
@@ -157,8 +157,8 @@ Model against transistors, largest current error    at most 1 %                 
 Residual input offset, 20 samples                   at most 0.5 mV     not run          0.34 mV worst    not modelled     all
 Uncalibrated input offset, sigma of 20 samples      reported           not run          0.92 to 0.93 mV  not modelled     all
 Phase margin, filters in and shorted                at least 50 deg    not rerun        73.7 to 96.4     not modelled     all
-Start-up, 10 us ramp, codes 000000, 100000, 111111  at most 100 us     not rerun        13.8 to 32.6 us  not modelled     all
-Start-up after ramps of 1 us and 1 ms               at most 100 us     not rerun        0 to 18.6 us     not modelled     all
+Start-up, 10 us ramp, codes 000000, 100000, 111111  at most 100 us     not rerun        16.4 to 38.2 us  not modelled     all
+Start-up after ramps of 1 us and 1 ms               at most 100 us     not rerun        0 to 30.2 us     not modelled     all
 TC with +-8.5 mV planted at the input pair          at most 150 ppm/C  not run          67.1 to 99.9     not modelled     all
 Box TC of each branch, 20 samples, own calibration  at most 150 ppm/C  not run          50.4 to 100.2    not modelled     all
 Mean of the same (reported)                         reported           not run          65.7 to 68.0     not modelled     all

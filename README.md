@@ -43,9 +43,9 @@ specification's are our own in `signoff/klarefcal.toml`.
 |---|---|---|---|---|---|
 | Output current, each branch into 0.3 V and 1.1 V | 9.5 to 10.5 uA | 9.977 to 9.988 uA | 9.977 to 9.989 uA | 9.989 uA | tt |
 | Output current at every corner | 7.5 to 12.5 uA | 8.740 to 11.58 uA | 8.781 to 11.51 uA | 8.747 to 11.58 uA | all corners |
-| Output-current sigma over mean, 20 samples | at most 1.7 % | not run | 0.85 % | | tt |
-| Supply current, less the 40 uA delivered | at most 70 uA | not rerun | 40.5 uA | | tt |
-| Ramp start to lock and 1 % settling, clock 0.9 to 1.1 MHz | at most 100 us | not rerun | 67.7 to 96.1 us | | all corners |
+| Output-current sigma over mean, 20 samples | at most 1.7 % | not run | 0.73 % | | tt |
+| Supply current, less the 40 uA delivered | at most 70 uA | not rerun | 40.2 uA | | tt |
+| Ramp start to lock and 1 % settling, clock 0.9 to 1.1 MHz | at most 100 us | not rerun | 69.6 to 98.3 us | | all corners |
 | Box temperature coefficient, -25 to 125 C | at most 150 ppm/C | 55.0 to 57.5 ppm/C | 55.0 to 57.4 ppm/C | 55.9 to 58.5 ppm/C | all corners |
 | Box temperature coefficient at typical (stretch) | at most 60 ppm/C | 55.0 ppm/C | 55.0 ppm/C | 56.1 ppm/C | tt |
 | TC sigma over 20 samples, own calibration (stretch) | at most 40 ppm/C | | | 5.1 ppm/C | tt |
@@ -53,8 +53,8 @@ specification's are our own in `signoff/klarefcal.toml`.
 | Model against transistors, largest current error | at most 1 % | | 0.20 to 0.68 % | | all corners |
 | Residual input offset, 20 samples | at most 0.5 mV | not run | 0.34 mV worst | | all corners |
 | Phase margin of the amplifier loop, filters in and shorted | at least 50 deg | not rerun | 73.7 to 96.4 deg | | all corners |
-| Start-up settling at codes 000000, 100000, 111111 | at most 100 us | not rerun | 13.8 to 32.6 us | | all corners |
-| Start-up after 1 us and 1 ms ramps, from the ramp's end | at most 100 us | not rerun | 0 to 18.6 us | | all corners |
+| Start-up settling at codes 000000, 100000, 111111 | at most 100 us | not rerun | 16.4 to 38.2 us | | all corners |
+| Start-up after 1 us and 1 ms ramps, from the ramp's end | at most 100 us | not rerun | 0 to 30.2 us | | all corners |
 | Box TC of every branch in 20 samples, own 27 C calibration | at most 150 ppm/C | not run | 50.4 to 100.2 ppm/C, means 65.7 to 68.0 | | all corners |
 | TC with +-8.5 mV planted at the input pair | at most 150 ppm/C | not run | 67.1 to 99.9 ppm/C | | all corners |
 | R1/R0 against the equation 5 optimum | within 0.5 % | | 0.22 to 0.28 % | | all corners |
@@ -67,11 +67,11 @@ specification's are our own in `signoff/klarefcal.toml`.
 | Logic bench failures and unknowns after reset | 0 | 0 and 0 | | | RTL, Icarus |
 | Routed logic slack (slow, fast, 5 % derate) | at least 0 ns | setup 793.6 ns, hold 0.146 ns | | | stock flow |
 
-Not signed off: the supply-good detector's threshold spreads under mismatch (sigma 42 mV at ss_cold), and in
-single mismatch samples at ss and 1.62 V good never rises, so the block stays off. In the last clean-clone CI
-run (`.ci/run`, 72 minutes) that failed one of the offset bench's 60 runs, and `signoff sim` of tc_mismatch at
-ss_cold left 2 of 20 samples uncalibrated; the offset and tc_samples rows fail until the detector is
-redesigned (design notes, "The supply-good threshold under mismatch").
+The supply-good detector's rise threshold spreads by 16 to 21 mV (sigma of 20 mismatch samples) at the three
+corners and 35 mV at fs_hot_high, and every sample of the offset bench at ss_cold and of tc_mismatch at
+ss_cold calibrated (`signoff sim`, schematic). Still open, and listed in `signoff/pending`: in single
+mismatch samples at -25 C good can read high for a few microseconds while vdd is near 0.6 to 0.85 V on a
+slow ramp (design notes, "The supply-good threshold under mismatch").
 
 One row of our own is not met. At the crossing of ff, 125 C and 1.62 V with low resistors the supply
 rejection at 1 MHz into 1.1 V is -19.9 dB against -20 dB, because the output stack has about 0.5 V for two
@@ -82,12 +82,10 @@ decision at ff_hot the loop closes at the trial code and a branch reaches 12.45 
 
 The supply current, the lock time and the start-up rows changed with the power-down, ready and watchdog
 circuits, and their figures above come from `signoff sim` of refcal (`--samples 0`, with the clock at 0.9, 1
-and 1.1 MHz), startup and startup_ramp at each corner (core extracted). The lock times are 78.5, 89.5 and
-72.5 us at 1 MHz at tt, ss_cold and ff_hot, and 83.9, 96.1 and 79.5 us at 0.9 MHz, with the supply-good
-detector's comparator at four times its first area; start-up at ss_cold was rerun with it (25.7 to 32.6 us),
-tt and ff_hot were not. The supply current is
-averaged over time (design notes, "Window means over crowded steps"); the plain mean of the samples read
-42.0 uA. The core starts once vdd is good, ready rises after the
+and 1.1 MHz), startup and startup_ramp at each corner (core extracted), all rerun with the supply-good
+detector as it now is. The lock times are 83.5, 92.5 and 74.5 us at 1 MHz at tt, ss_cold and ff_hot, and
+90.6, 98.3 and 80.6 us at 0.9 MHz. The supply current is averaged over time (design notes, "Window means
+over crowded steps"); with an earlier detector the plain mean of the samples read 42.0 uA. The core starts once vdd is good, ready rises after the
 watchdog's rise delay, and done rises 58 clocks after the first edge that samples ready. The rows on
 power-down, ready, brown-outs and a stopped clock are in the datasheet, section "Power-down, ready and
 restarts".
@@ -96,8 +94,9 @@ The model column is the model bench of the extracted run: model/klarefcal.va fit
 corner and run in ngspice through OpenVAF.
 
 The 20 mismatch samples of the output-current row are not those of earlier runs, because every device added
-to the netlist moves the order of the draws. They give 0.85 % here against 0.71 % before the branch filters,
-and 60 samples of the earlier circuit gave 0.81 % (notes on recorded runs).
+to the netlist moves the order of the draws. They give 0.73 % here (refcal at tt, the supply-good detector
+as it now is), 0.85 % with the detector before it and 0.71 % before the branch filters, and 60 samples of an
+earlier circuit gave 0.81 % (notes on recorded runs).
 
 Each drawn block also passes Magic and KLayout DRC and netgen LVS in its own configuration. Fifteen
 crossings of the ranges (sf and fs at both temperature and supply ends, slow-cold and fast-hot at 1.62 V
