@@ -262,6 +262,16 @@ A clock stopped in the search at ff_hot
    decision would hold a code 16 above the final one. Bounding every decision would need the analog block
    to fall back to the kept code when the clock stops, which the trim bits alone cannot tell it.
 
+   With the supply-good detector redesigned the same bench read 12.57 uA: the held pg at the stop came out
+   1.2 mV lower and the joining step 15 mV deep. Most of that step is the sign reader's replica XRR, whose
+   0.18 pF gate sits on amp_out at a rail and is shared onto about 17 pF on pg. At a sixteenth of its area
+   (w=0.63 l=2, the same W/L) the step is 10 mV and the stop peaks at 12.26 uA. The highest current in the
+   bench is now 12.49 uA, at the end of the stop: the logic takes one more step on the first edge after the
+   clock returns, before its two flip-flops pass ready's fall, and the loop, closed while clk_ok waits for
+   its rise delay, holds that trial code (44) for about 2 us (clock-stop bench at ff_hot, extracted core).
+   The replica's offset at amp_out is divided by the amplifier's gain, so the smaller device does not move
+   the calibration.
+
 Leakage of the small logic at ff_hot
    A minimum inverter of the watchdog leaks about 146 nA at ff, 125 C (operating point of the watchdog
    bench's powered-down instance), so the ten in kr_cal_switch alone leak 1.47 uA there. The off current
