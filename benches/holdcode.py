@@ -64,6 +64,23 @@ wrdata calibrate_wave v(vdd) v(done) {bits}
 .end
 """
 
+# Each point's figures: the four branches and both taps over the final window, branch 0 over the early one
+MEASURES = """meas tran i0 avg i(vl0) from={start}u to={stop}u
+meas tran i1 avg i(vl1) from={start}u to={stop}u
+meas tran i2 avg i(vl2) from={start}u to={stop}u
+meas tran i3 avg i(vl3) from={start}u to={stop}u
+meas tran tap_ma avg v(xdut.ma) from={start}u to={stop}u
+meas tran tap_mb avg v(xdut.mb) from={start}u to={stop}u
+meas tran early0 avg i(vl0) from={early_start}u to={early_stop}u
+echo "$point $&i0 $&i1 $&i2 $&i3 $&tap_ma $&tap_mb $&early0\""""
+
+
+def measures(windows, indent=""):
+    (early_start, early_stop), (start, stop) = windows
+    text = MEASURES.format(start=start, stop=stop, early_start=early_start, early_stop=early_stop)
+    return text.replace("\n", "\n" + indent)
+
+
 SWEEP = """* klarefcal held-code sweep, one settled transient a point
 .include {header}
 .include {netlist}
@@ -75,14 +92,7 @@ save {loads} v(xdut.ma) v(xdut.mb)
 foreach point {points}
   {set_point}
   tran 20n {stop}u 0 100n uic
-  meas tran i0 avg i(vl0) from={start}u to={stop}u
-  meas tran i1 avg i(vl1) from={start}u to={stop}u
-  meas tran i2 avg i(vl2) from={start}u to={stop}u
-  meas tran i3 avg i(vl3) from={start}u to={stop}u
-  meas tran tap_ma avg v(xdut.ma) from={start}u to={stop}u
-  meas tran tap_mb avg v(xdut.mb) from={start}u to={stop}u
-  meas tran early0 avg i(vl0) from={early_start}u to={early_stop}u
-  echo "$point $&i0 $&i1 $&i2 $&i3 $&tap_ma $&tap_mb $&early0" >> sweep_points
+  {measures} >> sweep_points
   destroy all
 end
 .endc
@@ -100,6 +110,44 @@ end
 # windows are now 20 us later.
 SETTLE_WINDOWS = ((65, 70), (75, 80))  # us, early and final
 SETTLE_PPM = 10.0
+
+# POINTS FROM THE OPERATING POINT
+# The tc, tc_mismatch and line sweeps take their middle point from the supply ramp as above, and every other
+# point from its operating point with the supply at its final value, read under two windows 10 us apart from
+# that start. ngspice cannot find that operating point unaided: at tt, sample 1, -25 C, Newton, gmin and source
+# stepping failed, and its transient fallback left pcas at 0.10 V and branch 0 at 6.7 uA. Each point is therefore
+# a run of its own, seeded by .nodeset with every node of its neighbour towards the middle as that neighbour's
+# run left it; a seed from 50 C converged directly at 27 C and failed at -25 C. A point whose run reports an
+# error or that fallback, or which does not come out started, regulated and settled, is run again from the
+# supply ramp, and every such rerun is printed and counted (ramp_fallbacks).
+# Such a point shows that the started core holds at its temperature or supply, not that it starts there from
+# the supply ramp; only the middle point and the calibration still show that.
+# Run both ways on the same netlists (tc and line at the three corners, tc_mismatch in 20 samples at ss_cold and
+# three at tt and ff_hot), the box TCs agreed within 0.008 ppm/C, the line figures to the printed digit and every
+# branch current within 1.2 ppm, with no rerun. The tc_mismatch sweeps took 21 to 35 s against 103 to 203 s.
+# A point begun at its operating point moved at most 2.1 ppm between its windows, so its steps may grow to 1 us;
+# with 100 ns the same points read the same currents, and the sweeps at tt took 37 to 42 s against 21 to 26 s.
+OP_WINDOWS = ((5, 10), (15, 20))  # us, early and final
+OP_STEP = "1u"  # longest step from the operating point
+OP_FAULTS = r"^\s*Error|error:|Transient op started|simulation\(s\) aborted|Timestep too small"
+
+POINT = """* klarefcal held-code point, {origin}
+.include {header}
+.include {netlist}
+{fixture}
+.option klu
+.param supply = {{vdd}}
+.control
+set wr_vecnames wr_singlescale
+set point = {point}
+{set_point}
+tran 20n {stop}u {early_start}u {step}{uic}
+{measures} > point_values
+wrdata point_state allv
+.endc
+.end
+"""
+STATE_PROBES = ["xdut.pg", "xdut.pcas", "xdut.ma", "xdut.mb"]
 
 # CLOCK
 # With the code held and the logic left out, the clock drives only the watchdog and the latch, which serve
@@ -207,10 +255,124 @@ def stopped_clock(text):
 
 def sweep_deck(header, netlist, code, points, set_point, supply="{vdd}", windows=SETTLE_WINDOWS):
     loads = " ".join(f"i(vl{b})" for b in range(BRANCHES))
-    (early_start, early_stop), (start, stop) = windows
+    stop = windows[1][1]
     return SWEEP.format(header=header, netlist=netlist, fixture=stopped_clock(fixture(code, supply)), loads=loads,
-                        points=" ".join(f"{point:g}" for point in points), set_point=set_point,
-                        start=start, stop=stop, early_start=early_start, early_stop=early_stop)
+                        points=" ".join(f"{point:g}" for point in points), set_point=set_point, stop=stop,
+                        measures=measures(windows, "  "))
+
+
+def steady_supply(text):
+    """The fixture with the supply at its final value from the start."""
+    text, count = re.subn(r"^VDD vdd_src 0 PWL\(0 0 10u (\S+)\)$", r"VDD vdd_src 0 \1", text, flags=re.M)
+    if count != 1:
+        raise RuntimeError("supply ramp not found once in the fixture")
+    return text
+
+
+def point_deck(header, netlist, code, point, set_point, supply="{vdd}", state=None):
+    """One point's deck: from the supply ramp without a state, else from the operating point seeded with it."""
+    text = stopped_clock(fixture(code, supply))
+    if state is None:
+        origin, windows, step, uic = "from the supply ramp", SETTLE_WINDOWS, "100n", " uic"
+    else:
+        origin, windows, step, uic = "from its operating point", OP_WINDOWS, OP_STEP, ""
+        text = steady_supply(text) + "\n" + "\n".join(f".nodeset v({node})={volts:.9g}"
+                                                      for node, volts in sorted(state.items()))
+    (early_start, _), (_, stop) = windows
+    return POINT.format(origin=origin, header=header, netlist=netlist, fixture=text, point=f"{point:g}",
+                        set_point=set_point, step=step, uic=uic, stop=stop, early_start=early_start,
+                        measures=measures(windows))
+
+
+def read_state(path):
+    """{node: volts} of the circuit under test in the last row of a wrdata file of every node voltage."""
+    path = Path(path)
+    lines = [line for line in path.read_text().splitlines() if line.strip()] if path.is_file() else []
+    if len(lines) < 2:
+        raise RuntimeError(f"{path}: no end state")
+    names, words = lines[0].split(), lines[-1].split()
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise RuntimeError(f"{path}: the end state holds a field that is not a number") from None
+    if len(values) != len(names) or not np.all(np.isfinite(values)):
+        raise RuntimeError(f"{path}: {len(values)} finite values in the end state against {len(names)} names")
+    state = {name: value for name, value in zip(names, values) if name.startswith("xdut.") and "#" not in name}
+    missing = [probe for probe in STATE_PROBES if probe not in state]
+    if missing:
+        raise RuntimeError(f"{path}: the end state holds no {', '.join(missing)}")
+    return state
+
+
+def point_values(path, point):
+    """The row that a point's deck echoed: point, four branch currents, both taps and the early branch 0 current."""
+    path = Path(path)
+    words = path.read_text().split() if path.is_file() else []
+    try:
+        row = np.array(words, dtype=float)
+    except ValueError:
+        raise RuntimeError(f"{path}: a value that is not a number in {words}") from None
+    if row.shape != (4 + BRANCHES,) or not np.all(np.isfinite(row)) or not np.isclose(row[0], point):
+        raise RuntimeError(f"{path}: {words} is not the point {point:g} with {3 + BRANCHES} values")
+    return row
+
+
+def settled_point(folder, header, netlist, code, point, set_point, supply, edit, name, state=None):
+    """One point's row and end state; with a state, the fault that ngspice or the result shows as well."""
+    text = point_deck(header, netlist, code, point, set_point, supply, state)
+    if edit:
+        text = edit(text)
+    for output in ("point_values", "point_state"):
+        (folder / output).unlink(missing_ok=True)
+    if state is None:
+        run(text, folder, name)
+        return point_values(folder / "point_values", point), read_state(folder / "point_state")
+
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as out:
+        status = subprocess.call(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+    found = [line.strip() for line in log.read_text().splitlines() if re.search(OP_FAULTS, line, flags=re.I)]
+    if found:
+        return None, None, f"ngspice reported '{found[0]}' ({log.name})"
+    if status:
+        return None, None, f"ngspice exited with status {status} ({log.name})"
+    try:
+        return point_values(folder / "point_values", point), read_state(folder / "point_state"), None
+    except RuntimeError as error:
+        return None, None, str(error)
+
+
+def chained_points(folder, header, netlist, code, points, set_point, supply, edit, unit, bound_mv):
+    """Rows of a sweep whose middle point starts from the supply ramp and every other one from its operating point,
+    seeded with its neighbour's end state, and the indices of the points taken from the ramp."""
+    middle = len(points) // 2
+    rows = np.full((len(points), 4 + BRANCHES), np.nan)
+    states, ramped = {}, []
+
+    def from_ramp(index):
+        row, states[index] = settled_point(folder, header, netlist, code, points[index], set_point, supply, edit,
+                                           f"point_{index:02d}_ramp")
+        check_point(row, bound_mv, unit, SETTLE_WINDOWS)
+        rows[index] = row
+        ramped.append(index)
+
+    from_ramp(middle)
+    for index in list(range(middle + 1, len(points))) + list(range(middle - 1, -1, -1)):
+        neighbour = index - 1 if index > middle else index + 1
+        row, state, fault = settled_point(folder, header, netlist, code, points[index], set_point, supply, edit,
+                                          f"point_{index:02d}", states[neighbour])
+        if fault is None:
+            try:
+                check_point(row, bound_mv, unit, OP_WINDOWS)
+            except RuntimeError as error:
+                fault = str(error)
+        if fault is None:
+            rows[index], states[index] = row, state
+        else:
+            print(f"ramp fallback at {points[index]:g}{unit}: {fault}")
+            from_ramp(index)
+    return rows, sorted(ramped)
 
 
 def on_steps(temps, step, start=-25):
@@ -257,6 +419,13 @@ def check_settled(points, early, final, bound_ppm=SETTLE_PPM, unit="", windows=S
     return float(change.max())
 
 
+def check_point(row, bound_mv, unit, windows):
+    """Both checks on one point's row; a point that is not started, regulated and settled raises."""
+    check_regulated(row[:1], row[1 + BRANCHES:2 + BRANCHES], row[2 + BRANCHES:3 + BRANCHES], bound_mv=bound_mv,
+                    unit=unit)
+    check_settled(row[:1], row[3 + BRANCHES:], row[1:2], unit=unit, windows=windows)
+
+
 def trim_bound_mv(code):
     """The regulation bound for a code held deliberately away from a calibration: REGULATION_MV plus the trim."""
     if not 0 <= int(code) <= 63:
@@ -265,18 +434,34 @@ def trim_bound_mv(code):
 
 
 def held_points(folder, header, netlist, code, points, set_point, supply="{vdd}", edit=None, unit="",
-                bound_mv=REGULATION_MV, windows=SETTLE_WINDOWS):
-    """The swept points, each branch's current and the largest tap difference in mV, every point regulated."""
-    text = sweep_deck(header, netlist, code, points, set_point, supply, windows)
-    if edit:
-        text = edit(text)
-    (folder / "sweep_points").unlink(missing_ok=True)
-    run(text, folder, "sweep")
-    data = measure.read_wrdata(folder / "sweep_points")
-    if data.shape != (len(points), 4 + BRANCHES) or not np.allclose(data[:, 0], points):
-        raise RuntimeError(f"sweep_points holds {data.shape}, not the {len(points)} points asked for")
+                bound_mv=REGULATION_MV, windows=SETTLE_WINDOWS, start="ramp"):
+    """The swept points, each branch's current and the largest tap difference in mV, every point regulated.
+
+    start="op" takes every point but the middle one from its operating point (POINTS FROM THE OPERATING POINT), under
+    OP_WINDOWS and SETTLE_WINDOWS in place of windows.
+    """
+    points = np.atleast_1d(np.asarray(points, dtype=float))
+    if start == "op":
+        data, ramped = chained_points(folder, header, netlist, code, points, set_point, supply, edit, unit, bound_mv)
+        print(f"ramp_fallbacks = {len(ramped) - 1}")
+        settled = [(ramped, SETTLE_WINDOWS), ([k for k in range(len(points)) if k not in ramped], OP_WINDOWS)]
+    elif start == "ramp":
+        text = sweep_deck(header, netlist, code, points, set_point, supply, windows)
+        if edit:
+            text = edit(text)
+        (folder / "sweep_points").unlink(missing_ok=True)
+        run(text, folder, "sweep")
+        data = measure.read_wrdata(folder / "sweep_points")
+        if data.shape != (len(points), 4 + BRANCHES) or not np.allclose(data[:, 0], points):
+            raise RuntimeError(f"sweep_points holds {data.shape}, not the {len(points)} points asked for")
+        settled = [(list(range(len(points))), windows)]
+    else:
+        raise ValueError(f"a sweep starts its points from the ramp or the operating point, not {start!r}")
+
     apart = check_regulated(data[:, 0], data[:, 1 + BRANCHES], data[:, 2 + BRANCHES], bound_mv=bound_mv, unit=unit)
-    check_settled(data[:, 0], data[:, 3 + BRANCHES], data[:, 1], unit=unit, windows=windows)
+    for rows, spans in settled:
+        if rows:
+            check_settled(data[rows, 0], data[rows, 3 + BRANCHES], data[rows, 1], unit=unit, windows=spans)
     return data[:, 0], [data[:, 1 + b] for b in range(BRANCHES)], apart
 
 
@@ -300,7 +485,7 @@ def main(kind):
             code = calibrated_code(folder, header, netlist, 27)
             temps = np.arange(-25, 126, TC_STEPS[kind])
             axis, currents, apart = held_points(folder, header, netlist, code, temps, "option temp = $point",
-                                                unit=" C")
+                                                unit=" C", start="op")
             print(f"code = {code}")
             print(f"tap_apart_mv = {apart:.4f}")
             coefficients = [measure.box_tc_ppm(axis, current) for current in currents]
@@ -317,7 +502,7 @@ def main(kind):
             supplies = np.round(np.arange(1.62, 1.985, 0.02), 3)
             axis, currents, apart = held_points(folder, header, netlist, code, supplies,
                                                 f"option temp = {temp}\n  alterparam supply = $point\n  reset",
-                                                supply="{supply}", unit=" V")
+                                                supply="{supply}", unit=" V", start="op")
             print(f"code = {code}")
             print(f"tap_apart_mv = {apart:.4f}")
             for current in currents:

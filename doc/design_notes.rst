@@ -382,8 +382,9 @@ DC sweeps of the closed loop
    ``option itl2=1000`` no point went past gmin stepping, and both sweeps agree with power-up within
    0.006 %.
 
-   The tc and line benches keep one transient a point, settled from the supply ramp with the calibrated code
-   held, and every point now checks that the taps agree within 3 mV. That check cannot see a state like this
+   The tc and line benches then kept one transient a point, settled from the supply ramp with the calibrated
+   code held (now only the middle point, see "Held-code sweeps from the operating point"), and every point
+   checks that the taps agree within 3 mV. That check cannot see a state like this
    one, whose taps agree. Stepped up and down in temperature, each point continued from the last one's
    state, the held circuit gives the power-up currents to every printed digit (recorded runs).
 
@@ -415,6 +416,22 @@ Held-code sweeps after the slower supply-good detector
    the tc and model benches, and up to 22.8 ppm in 13 of the 60 tc_mismatch runs at ss_cold, against the
    10 ppm that a settled point may move; the detector's own spread left one offset sample at ss_cold with
    cal never rising. The sweep windows are now 20 us later, (65, 70) and (75, 80) us, under the same bound.
+
+Held-code sweeps from the operating point
+   Each held-code point was an 80 us transient from the supply ramp, most of it spent starting the core.
+   A plain operating point at the new temperature failed: at tt, sample 1, -25 C, Newton, gmin and source
+   stepping all failed, and ngspice's transient fallback left pcas at 0.10 V and branch 0 at 6.7 uA with
+   the taps still within 1.4 mV, which only the settle check refused. A seed from the 50 C end state
+   converged at 27 C but failed at -25 C. The tc, tc_mismatch and line benches now take the middle point
+   from the ramp as before and walk outwards, each point's operating point seeded with every node of its
+   neighbour's end state, then 20 us read over (5, 10) and (15, 20) us under the same 10 ppm and 3 mV
+   bounds. A point that shows an error, the transient fallback or a failed check is rerun from the ramp,
+   and the run prints the count (ramp_fallbacks). Against the ramp sweep on the same netlists the box TCs
+   agreed within 0.008 ppm/C and the currents within 1.2 ppm (tc_mismatch at ss_cold, 20 samples; tc and
+   line at the three corners; no point fell back), and a tc_mismatch sweep took 28 s of CPU on average
+   against 145 s. Calibration, unchanged, is now about 85 % of a tc_mismatch run. Only the middle point
+   and the calibration still show the core starting from the ramp; the others show that the started core
+   holds at their temperature or supply.
 
 The AC bench's operating point after the power-down circuits
    With the power-down, supply-good and watchdog circuits in the netlist, the output_ac bench's op, seeded

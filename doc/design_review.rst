@@ -182,8 +182,9 @@ power-down, ready and watchdog circuits close them.
      - medium
      - The state is numerical. A DC sweep that exhausts ngspice's 50 iterations a point falls back to gmin
        and source stepping and drifts off the circuit's state, and an operating point seeded with that
-       state returns to the power-up current. The sweeps keep one settled transient a point, and every
-       point checks that the taps agree within 3 mV and that branch 0 has settled within 10 ppm.
+       state returns to the power-up current. The sweeps settle every point in a transient, the middle one
+       from the supply ramp and the others from an operating point seeded with their neighbour's end state,
+       and every point checks that the taps agree within 3 mV and that branch 0 has settled within 10 ppm.
      - ``make dc-state`` and ``make tc-stepped`` (notes on recorded runs), the regulation and settling
        checks of tc, line and output_ac
    * - The temperature coefficient is judged without mismatch, while five calibrated samples at tt gave

@@ -270,7 +270,8 @@ Held code stepped in temperature
 
 ``make tc-stepped`` runs the rec_tc_stepped command bench at tt on the extracted blocks, with the branch
 filters and the 60 us points of the current held-code sweep. It calibrates at 27 C with the logic, holds
-the code it found (32), and takes the 31 temperatures from -25 to 125 C three times. The power-up column is the tc bench's own sweep, one transient from the supply ramp at each point.
+the code it found (32), and takes the 31 temperatures from -25 to 125 C three times. The power-up column is a sweep of one transient from the supply ramp at each point, as the tc bench ran
+before it took its points from their operating points.
 The stepped columns walk up from -25 C and down from 125 C. Their first point is the power-up one, and each
 later point is a 60 us transient at the new temperature that starts from the last point's end state. Every
 node voltage of the circuit is given as ``.ic`` without ``uic``, so the operating point at the new
