@@ -17,22 +17,24 @@ import holdcode  # noqa: E402
 import measure  # noqa: E402
 
 # TIMING
-DONE_AT = 30e-6  # s, after the ramp and the core's settling; the logic raises done near 80 us
-EVENT_AT = 60e-6  # s, the branch filters have settled about ten time constants after done
-REFERENCE = (50e-6, 59e-6)  # s, branch currents before the event
+# At ss_cold the core was still rising by 0.4 % between 50 and 59 us, settling with about 9 us, and the branch
+# step's recovery row failed in the clean-clone CI run; the whole timeline is now 20 us later.
+DONE_AT = 50e-6  # s, after the ramp and the core's settling; the logic raises done near 80 us
+EVENT_AT = 80e-6  # s, the branch filters have settled about ten time constants after done
+REFERENCE = (70e-6, 79e-6)  # s, branch currents before the event
 
 # NEIGHBOUR STEP
 STEP_LOADS = [0.3, 1.1]  # V, the other branches' load voltage, one run each
 OPEN_FOR = 15e-6  # s, branch 3 at vdd (its far block powered down)
 EDGE = 100e-9  # s
 STEP_TOLERANCE = 1e-3  # back within 0.1 %
-STEP_STOP = 100e-6
+STEP_STOP = 120e-6
 
 # RIPPLE
 RIPPLE_VPP = 20e-3
 RIPPLE_HZ = 1e6
-RIPPLE_WINDOW = (80e-6, 90e-6)  # s, ten periods, twenty after the ripple starts
-RIPPLE_STOP = 90e-6
+RIPPLE_WINDOW = (100e-6, 110e-6)  # s, ten periods, twenty after the ripple starts
+RIPPLE_STOP = 110e-6
 
 DECK = """* klarefcal branch outputs after done, code held: {case}
 .include {header}

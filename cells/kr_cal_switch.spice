@@ -82,7 +82,7 @@ XSS mb cal_a inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 XRP nr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter-unit copy for the sink
 XRN nr nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the sink, l=4 so XRS copies it closely
 XRS rd nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XRN, one quarter unit
-XRR rd amp_out rs vdd sky130_fd_pr__pfet_01v8_lvt w=0.63 l=2 ad=0.18 as=0.18 pd=1.9 ps=1.9 $ M1's current density at a sixteenth of its area: its gate on amp_out is shared onto pg when the loop closes
+XRR rd amp_out rs vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ M1's current density at a quarter of its area: its gate on amp_out is shared onto pg when the loop closes
 XRE rs calwb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds the replica only while it reads; under 1 mV at its 0.6 uA
 
 * Outside calibration amp_out equals pg, so rd would rest mid-rail and the inverters behind it would

@@ -194,8 +194,8 @@ Same, leakage                                       reported           19.8 nA; 
 Same, clock running again 15 us (en low 70 us)      reported           16.2 nA; 13.3 nA;           tt; ss_cold;
                                                                        2.74 uA                     ff_hot
 1 ms ramp with rst_n released at its start: lock    at most 100 us     4 us                        ss_cold
-Clock stopped 1 ms at the third decision, least     at least 7.5 uA    11.38 uA                    ff_hot
-Same, greatest                                      at most 12.5 uA    12.49 uA                    ff_hot
+Clock stopped 1 ms at the third decision, least     at least 7.5 uA    11.37 uA                    ff_hot
+Same, greatest                                      at most 12.5 uA    12.33 uA                    ff_hot
 Same, lock after the clock returns                  at most 100 us     62.3 to 62.8 us             ff_hot
 Watchdog fall after the last edge, high and low     1.5 to 6 us        2.0 to 3.5 us               six
 Watchdog rise after the clock or the core returns   3 to 10 us         4.9 to 7.4 us               six
@@ -213,9 +213,10 @@ supply-good threshold under mismatch"). Over 20 mismatch samples its rise thresh
 16 mV at ss_cold, 21 mV at ff_hot and 35 mV at fs_hot_high (sigma), the highest sample at 1.637 V at
 fs_hot_high, where the supply is 1.98 V, and 1.565 V at ff_hot_low_lowres, where it is 1.62 V.
 With the clock stopped at the first pass's third decision the loop closes at the trial code, 40 against the final 32 at ff_hot, which holds the branch at 105.1 % of
-its final current, and the closing adds a transient of about 0.7 uA for a microsecond (12.26 uA). The highest
-current, 12.49 uA against the corner band's 12.5 uA, comes when the clock returns: the logic takes one more
-step before it sees ready's fall, and the loop holds that trial code (44) for about 2 us. The off current with the clock
+its final current, and the closing adds a transient of about 0.7 uA for a microsecond: 12.33 uA against the
+corner band's 12.5 uA. When the clock returns the logic takes one more step before it sees ready's fall, and
+the loop holds that trial code for about 2 us (code 36 and 12.20 uA in this run; a code of 44 would give
+about 12.49 uA). The off current with the clock
 running is printed, not bounded; it is averaged over time (design notes, "Window means over crowded
 steps"), and the off-current figures come from the first whole run of signoff/klarefcal.toml after that
 change (``signoff run``, core extracted).

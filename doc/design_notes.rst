@@ -263,14 +263,17 @@ A clock stopped in the search at ff_hot
    to fall back to the kept code when the clock stops, which the trim bits alone cannot tell it.
 
    With the supply-good detector redesigned the same bench read 12.57 uA: the held pg at the stop came out
-   1.2 mV lower and the joining step 15 mV deep. Most of that step is the sign reader's replica XRR, whose
+   1.2 mV lower and the joining step 15 mV deep. Part of that step is the sign reader's replica XRR, whose
    0.18 pF gate sits on amp_out at a rail and is shared onto about 17 pF on pg. At a sixteenth of its area
-   (w=0.63 l=2, the same W/L) the step is 10 mV and the stop peaks at 12.26 uA. The highest current in the
-   bench is now 12.49 uA, at the end of the stop: the logic takes one more step on the first edge after the
-   clock returns, before its two flip-flops pass ready's fall, and the loop, closed while clk_ok waits for
-   its rise delay, holds that trial code (44) for about 2 us (clock-stop bench at ff_hot, extracted core).
-   The replica's offset at amp_out is divided by the amplifier's gain, so the smaller device does not move
-   the calibration.
+   (w=0.63 l=2, the same W/L) the step was 10 mV and the stop peaked at 12.26 uA, but in the clean-clone CI
+   run the watchdog bench's powered-down instance then drew 66.7 uA at tt with the clock stopped high
+   (watchdog_off), against 2.7 nA with the first replica. At a quarter of its area (w=1.25 l=4) the off
+   current is 2.7 nA again and the stop peaks at 12.33 uA (clock-stop bench at ff_hot, extracted core).
+   After the stop the logic takes one more step on the first edge after the clock returns, before its two
+   flip-flops pass ready's fall, and the loop, closed while clk_ok waits for its rise delay, holds that
+   trial code for about 2 us. Which code that is depends on the sign left in the latch: 36 (12.20 uA) in
+   this run, 44 (12.49 uA) in the run with the smallest replica. The replica's offset at amp_out is
+   divided by the amplifier's gain, so its size does not move the calibration.
 
 Leakage of the small logic at ff_hot
    A minimum inverter of the watchdog leaks about 146 nA at ff, 125 C (operating point of the watchdog
@@ -432,6 +435,12 @@ Held-code sweeps from the operating point
    against 145 s. Calibration, unchanged, is now about 85 % of a tc_mismatch run. Only the middle point
    and the calibration still show the core starting from the ramp; the others show that the started core
    holds at their temperature or supply.
+
+Branch step timeline at ss_cold
+   In the clean-clone CI run with the redesigned supply-good detector the branch_step bench failed at
+   ss_cold: branch 0 still rose 0.4 % between 50 and 59 us, settling with about 9 us, so it was outside
+   0.1 % of its reference when branch 3 closed. The step and ripple benches' timeline (done, the event,
+   the reference and ripple windows) is now 20 us later.
 
 The AC bench's operating point after the power-down circuits
    With the power-down, supply-good and watchdog circuits in the netlist, the output_ac bench's op, seeded

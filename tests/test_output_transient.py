@@ -6,7 +6,7 @@ import pytest
 from benches import output_transient as bench
 
 
-TIME = np.arange(0, 100e-6, 10e-9)
+TIME = np.arange(0, 120e-6, 10e-9)
 
 
 def steady(level=10e-6):
@@ -25,7 +25,7 @@ def test_ripple_sees_only_its_window():
     current = steady()
     current[(TIME > 40e-6) & (TIME < 41e-6)] = 12e-6
     assert bench.ripple_pct(TIME, current) == 0
-    current[(TIME > 85e-6) & (TIME < 85.5e-6)] = 10.1e-6
+    current[(TIME > 105e-6) & (TIME < 105.5e-6)] = 10.1e-6
     assert bench.ripple_pct(TIME, current) == pytest.approx(1.0, rel=1e-2)
 
 
@@ -63,9 +63,9 @@ def test_a_window_without_samples_fails():
 
 
 def test_done_must_be_high_after_the_event():
-    done = np.where(TIME > 30e-6, 1.8, 0.0)
+    done = np.where(TIME > 50e-6, 1.8, 0.0)
     bench.check_done(TIME, done, 1.8)
-    done[TIME > 70e-6] = 0.0
+    done[TIME > 90e-6] = 0.0
     with pytest.raises(bench.measure.MeasureError, match="done"):
         bench.check_done(TIME, done, 1.8)
 
@@ -80,8 +80,8 @@ def write_case(path, currents, done=1.8):
 
 def test_step_figures_of_a_known_kick(tmp_path):
     currents = [steady(), steady(10.2e-6), steady(9.8e-6), steady()]
-    opening = (TIME >= 60e-6) & (TIME < 60.5e-6)
-    closing = (TIME >= 75.2e-6) & (TIME < 76e-6)
+    opening = (TIME >= 80e-6) & (TIME < 80.5e-6)
+    closing = (TIME >= 95.2e-6) & (TIME < 96e-6)
     currents[0][opening] += 50e-9
     currents[1][closing] -= 102e-9
     path = tmp_path / "step"
@@ -92,7 +92,7 @@ def test_step_figures_of_a_known_kick(tmp_path):
     assert figures[1]["peak"][1] == pytest.approx(-1.0)
     assert figures[0]["recover"][0] == pytest.approx(0.5e-6, abs=20e-9)
     closed = bench.EVENT_AT + bench.EDGE + bench.OPEN_FOR
-    assert figures[1]["recover"][1] == pytest.approx(76e-6 - closed, abs=20e-9)
+    assert figures[1]["recover"][1] == pytest.approx(96e-6 - closed, abs=20e-9)
     assert figures[2]["peak"] == pytest.approx([0, 0], abs=1e-9)
 
 
@@ -115,15 +115,15 @@ def test_a_missing_or_garbled_case_fails(tmp_path):
 def test_the_step_fixture_opens_branch_three_alone():
     text = bench.step_fixture(32, 1.1)
     assert "VL0 lo0 0 1.1" in text and "VL2 lo2 0 1.1" in text
-    assert "VL3 lo3 0 PWL(0 1.1 6e-05 1.1 6.01e-05 {vdd} 7.51e-05 {vdd} 7.52e-05 1.1)" in text
-    assert "VHD hdone 0 PWL(0 0 3e-05 0 3.001e-05 {vdd})" in text
+    assert "VL3 lo3 0 PWL(0 1.1 8e-05 1.1 8.01e-05 {vdd} 9.51e-05 {vdd} 9.52e-05 1.1)" in text
+    assert "VHD hdone 0 PWL(0 0 5e-05 0 5.001e-05 {vdd})" in text
     assert "RHD hdone done 1k" in text and "RAD ldone done 1e12" in text
 
 
 def test_the_ripple_fixture_stops_the_clock_and_ripples_the_supply():
     text = bench.ripple_fixture(32, clock=False)
     assert "VCK ck_src 0 0" in text
-    assert "VRIP vdd_src vdd_ramp SIN(0 0.01 1e+06 6e-05)" in text
+    assert "VRIP vdd_src vdd_ramp SIN(0 0.01 1e+06 8e-05)" in text
     clock = bench.ripple_fixture(32, clock=True)
     assert "VRIP" not in clock and "VCK ck_src 0 PULSE(" in clock
 

@@ -77,8 +77,8 @@ One row of our own is not met. At the crossing of ff, 125 C and 1.62 V with low 
 rejection at 1 MHz into 1.1 V is -19.9 dB against -20 dB, because the output stack has about 0.5 V for two
 devices there. Three changes were tried and dropped, and the row stands in `signoff/pending` (design notes,
 "Output stack at 1.62 V and 125 C into 1.1 V"). With the clock stopped for 1 ms at the first pass's third
-decision at ff_hot a branch reaches 12.49 uA against 12.5 uA, at the trial code that the logic sets on the
-first edge after the clock returns (datasheet, "Power-down, ready and restarts").
+decision at ff_hot a branch reaches 12.33 uA against 12.5 uA as the watchdog closes the loop at the trial
+code (datasheet, "Power-down, ready and restarts").
 
 The supply current, the lock time and the start-up rows changed with the power-down, ready and watchdog
 circuits, and their figures above come from `signoff sim` of refcal (`--samples 0`, with the clock at 0.9, 1
