@@ -447,7 +447,7 @@ Supply-good on the fixture's 10 us ramp
    at 7.9 us with vdd at 1.42 V, below its slow-ramp threshold, while v1 still sits 3 mV above v2: near
    the crossing the comparator's output current is a few nanoamperes and out2 drifts up with vdd. The core
    starts, pg falls to 0.68 V, XKPP's copy of pg pulls out2 low as in a brown-out, good falls at 8.5 us,
-   pg returns to vdd, and good rises again at 10.6 us, where the old detector rose once at about 9.5 us
+   pg returns to vdd, and good rises again at 10.6 us, where the old detector rose once between 9 and 10 us
    (the offset bench's deck at tt to 25 us, first mismatch sample, scratch runs of both detectors). The
    second start costs the core's settling time, which is what the branch step bench met at ss_cold, and
    ngspice about 37 % more time points over the first 40 us (71 s against 46 s for that stretch). The

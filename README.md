@@ -119,6 +119,10 @@ make test
 
 `make test` runs pytest on the measurement code and then `signoff run` on every configuration in signoff/.
 CI calls `.ci/run`, which checks the tools and runs `make all` and `make test`.
+The last clean-clone run of `.ci/run` took 89 minutes on 8 cores (klarefcal.toml 4606 s, the crossings
+702 s), over the 60 minutes it must keep to, and failed two rows (watchdog_off and the branch step's
+recovery at ss_cold) that were fixed after it and rerun with `signoff sim` alone (design notes, "A clock
+stopped in the search at ff_hot" and "Branch step timeline at ss_cold").
 
 ## Sign-off
 
