@@ -444,15 +444,17 @@ Branch step timeline at ss_cold
 
 Supply-good on the fixture's 10 us ramp
    With the redesigned detector the whole circuit starts twice on the fixture's ramp at tt. good rises
-   at 7.9 us with vdd at 1.42 V, below its slow-ramp threshold, while v1 still sits 3 mV above v2: near
+   at 7.7 us with vdd at 1.39 V, below its slow-ramp threshold, while v1 still sits 3 mV above v2: near
    the crossing the comparator's output current is a few nanoamperes and out2 drifts up with vdd. The core
-   starts, pg falls to 0.68 V, XKPP's copy of pg pulls out2 low as in a brown-out, good falls at 8.5 us,
-   pg returns to vdd, and good rises again at 10.6 us, where the old detector rose once between 9 and 10 us
-   (the offset bench's deck at tt to 25 us, first mismatch sample, scratch runs of both detectors). The
-   second start costs the core's settling time, which is what the branch step bench met at ss_cold, and
-   ngspice about 37 % more time points over the first 40 us (71 s against 46 s for that stretch). The
-   rows are met, and the fix (a comparator that holds out2 low until its inputs have crossed, or a
-   start-up that ignores pg's copy until the core has started) stands in ``signoff/pending``.
+   starts and pg falls to 0.68 V, then the comparator resolves its inputs and good falls at 8.3 us, pg
+   returns to vdd, and good rises again at 10.4 us, where the old detector rose once between 9 and 10 us
+   (the offset bench's deck at tt to 25 us, first mismatch sample, scratch runs of both detectors). With
+   the gate of XKPP or of XCTP tied to vdd, or a 0.2 pF capacitor from pm to vdd or from v2 to vss, the
+   first two edges stayed within 0.1 us of these; XKO at four times its width moved the first rise down
+   to 0.98 V. The second start costs the core's settling time, which is what the branch step bench met at
+   ss_cold, and ngspice about 37 % more time points over the first 40 us (71 s against 46 s for that
+   stretch). The rows are met. A comparator that holds out2 low until its inputs have crossed is the fix
+   to try, and the item stands in ``signoff/pending``.
 
 The AC bench's operating point after the power-down circuits
    With the power-down, supply-good and watchdog circuits in the netlist, the output_ac bench's op, seeded
