@@ -232,8 +232,8 @@ The supply-good threshold under mismatch
    has only femtoampere pull-downs below about 0.85 V at -25 C, and follows vdd through its capacitances
    to about 0.38 V: in single samples good then reads up to 0.35 V at 0.6 V at ss_cold, and at
    sf_cold_low it rises for about 2 us near 0.82 V. A 50 fF capacitor on out2 held it below 40 mV, but slowed the comparator so much that the fall
-   at ss_cold dropped to 1.232 V and the dip row took 10.5 us, so it was dropped. The glitch stands in
-   ``signoff/pending``.
+   at ss_cold dropped to 1.232 V and the dip row took 10.5 us, so it was dropped. No row with samples bounds
+   the glitch, so it is an open finding of these notes rather than an entry of ``signoff/pending``.
 
 Branches after a brown-out
    A dip to 1.0 V starves the core, and the loop drives pg towards vss. The logic restarts, done falls and
@@ -453,8 +453,8 @@ Supply-good on the fixture's 10 us ramp
    first two edges stayed within 0.1 us of these; XKO at four times its width moved the first rise down
    to 0.98 V. The second start costs the core's settling time, which is what the branch step bench met at
    ss_cold, and ngspice about 37 % more time points over the first 40 us (71 s against 46 s for that
-   stretch). The rows are met. A comparator that holds out2 low until its inputs have crossed is the fix
-   to try, and the item stands in ``signoff/pending``.
+   stretch). The rows are met, so it is an open finding of these notes rather than an entry of
+   ``signoff/pending``. A comparator that holds out2 low until its inputs have crossed is the fix to try.
 
 The AC bench's operating point after the power-down circuits
    With the power-down, supply-good and watchdog circuits in the netlist, the output_ac bench's op, seeded

@@ -69,9 +69,10 @@ specification's are our own in `signoff/klarefcal.toml`.
 
 The supply-good detector's rise threshold spreads by 16 to 21 mV (sigma of 20 mismatch samples) at the three
 corners and 35 mV at fs_hot_high, and every sample of the offset bench at ss_cold and of tc_mismatch at
-ss_cold calibrated (`signoff sim`, schematic). Still open, and listed in `signoff/pending`: in single
+ss_cold calibrated (`signoff sim`, schematic). Still open, though no row bounds it: in single
 mismatch samples at -25 C good can read high for a few microseconds while vdd is near 0.6 to 0.85 V on a
-slow ramp (design notes, "The supply-good threshold under mismatch").
+slow ramp, and on the fixture's 10 us ramp good rises early and the core starts twice (design notes, "The
+supply-good threshold under mismatch" and "Supply-good on the fixture's 10 us ramp").
 
 One row of our own is not met. At the crossing of ff, 125 C and 1.62 V with low resistors the supply
 rejection at 1 MHz into 1.1 V is -19.9 dB against -20 dB, because the output stack has about 0.5 V for two
