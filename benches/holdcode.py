@@ -81,14 +81,17 @@ def measures(windows, indent=""):
     return text.replace("\n", "\n" + indent)
 
 
-SWEEP = """* klarefcal held-code sweep, one settled transient a point
-.include {header}
+# The held-code fixture and its solver, shared by the sweep and the single-point decks
+HELD_HEAD = """.include {header}
 .include {netlist}
 {fixture}
 .option klu
 .param supply = {{vdd}}
 .control
-save {loads} v(xdut.ma) v(xdut.mb)
+"""
+
+SWEEP = """* klarefcal held-code sweep, one settled transient a point
+""" + HELD_HEAD + """save {loads} v(xdut.ma) v(xdut.mb)
 foreach point {points}
   {set_point}
   tran 20n {stop}u 0 100n uic
@@ -132,13 +135,7 @@ OP_STEP = "1u"  # longest step from the operating point
 OP_FAULTS = r"^\s*Error|error:|Transient op started|simulation\(s\) aborted|Timestep too small"
 
 POINT = """* klarefcal held-code point, {origin}
-.include {header}
-.include {netlist}
-{fixture}
-.option klu
-.param supply = {{vdd}}
-.control
-set wr_vecnames wr_singlescale
+""" + HELD_HEAD + """set wr_vecnames wr_singlescale
 set point = {point}
 {set_point}
 tran 20n {stop}u {early_start}u {step}{uic}

@@ -2,7 +2,7 @@
 * SUPPLY-GOOD DETECTOR
 * good is high while vdd is above about 1.45 V, with about 75 mV of hysteresis at tt, and low whenever en is
 * low. Two resistor branches run from vdd into PNPs: branch A into one unit, branch B into eight units through
-* a further resistor, with eight times the resistance of A above its tap. Below the threshold the one-unit
+* a further resistor, with about four times the resistance of A above its tap. Below the threshold the one-unit
 * branch's node v1 sits above v2, above it v2 is higher. Both branches hang from vdd itself, with no common
 * divider above them: the comparator's offset then moves the threshold about tenfold, where the first
 * detector's shared divider made it twentyfold. The comparator has a bias of its own from a resistor, because
@@ -28,11 +28,11 @@ XRA11 a10 a11 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRA12 a11 a12 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRA13 a12 a13 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRA14 a13 v1 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XQ1 vss vss v1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ1 vss vss v1 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one unit at four times branch B's current
 XCV v1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF filters the clock and switching kicks off the comparator's input
 
 * BRANCH B
-* 57 units to v2, so about an eighth of A's current and a delta-VBE of VT ln 32 across the seven units of RC.
+* 57 units to v2, so about a quarter of A's current and a delta-VBE of VT ln 32 across the seven units of RC.
 * XHY shorts the top three while good is high, which lowers the threshold for the fall.
 XRB1 vde b1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRB2 b1 b2 vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -122,8 +122,9 @@ XBC bp vde sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF holds the bias against sup
 * COMPARATOR
 * The pair's offset and its mirrors' current errors are what spread the threshold: with both at four times
 * the first sizes the rise threshold spread by 40 mV (sigma of 20 mismatch samples, tt), four times more
-* area on the pair alone gave 33 mV, twice the length on the mirrors alone 27 mV, both together 19 mV, while
-* four times the area on the resistors or on the PNPs gave 40 and 35 mV (supply_good bench, schematic). The
+* area on the pair alone gave 33 mV, on the mirrors alone 27 mV, and the pair at four times with the mirrors
+* twice as long, as here, 19 mV, while four times the area on the resistors or on the PNPs gave 40 and 35 mV
+* (supply_good bench, schematic). The
 * mirrors are long rather than wide, so their current errors come from a low gm/I.
 XCT s bp vde vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the tail, 0.26 uA at 1.8 V
 XCTP s pg vde vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a tenth of a core unit, 0.25 uA more while the core runs, as the first detector had
