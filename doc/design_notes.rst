@@ -456,6 +456,17 @@ Supply-good on the fixture's 10 us ramp
    stretch). The rows are met, so it is an open finding of these notes rather than an entry of
    ``signoff/pending``. A comparator that holds out2 low until its inputs have crossed is the fix to try.
 
+The loop bench's operating point at fs, 125 C, 1.62 V
+   Loop, start-up and line were rerun once at sf and fs, each at -25 and 125 C and at 1.62 and 1.98 V
+   (``signoff sim`` of a scratch configuration with the crossings' cells, core extracted, other leaves
+   schematic). Start-up took 18.7 to 35.4 us and line regulation read 0.0028 to 0.0314 %/V, and the loop
+   bench gave a phase margin of 71.4 to 94.0 degrees at seven of the eight. At fs, 125 C, 1.62 V its op fell
+   to ngspice's transient op and returned a starved core, branch 0 at 2.48 uA with a at 0.49 V, so no loop
+   gain was measured. The same deck with the first supply-good detector returned 9.90 uA, and with the first
+   sign-reader replica 2.47 uA, so the state follows the detector's path through the transient op. The
+   corner is now a crossing, and its loop rows stand in ``signoff/pending``. No operating-point margin bench
+   exists yet.
+
 The AC bench's operating point after the power-down circuits
    With the power-down, supply-good and watchdog circuits in the netlist, the output_ac bench's op, seeded
    on pg, a and b alone, failed Newton, gmin and source stepping at ss_cold and at sf and ss, -25 C,
