@@ -1,14 +1,14 @@
 .subckt kr_supply_good vdd vss pg en good
 * SUPPLY-GOOD DETECTOR
-* good is high while vdd is above about 1.45 V, with about 75 mV of hysteresis at tt, and low whenever en is
-* low. Two resistor branches run from vdd into PNPs: branch A into one unit, branch B into eight units through
-* a further resistor, with about four times the resistance of A above its tap. Below the threshold the one-unit
-* branch's node v1 sits above v2, above it v2 is higher. Both branches hang from vdd itself, with no common
-* divider above them: the comparator's offset then moves the threshold about tenfold, where the first
-* detector's shared divider made it twentyfold. The comparator has a bias of its own from a resistor, because
-* good low turns the core off (pg at vdd): a tail copied from pg would then never see current, and good would
-* never rise. en low opens the branches and the bias at the top, so nothing but leakage flows while powered
-* down.
+* good is high while vdd is above about 1.45 V, with about 75 mV of hysteresis at tt while the core runs, and
+* low whenever en is low. Two resistor branches run from vdd into PNPs: branch A into one unit, branch B into
+* eight units through a further resistor, with about four times the resistance of A above its tap. Below the
+* threshold the one-unit branch's node v1 sits above v2, above it v2 is higher. Both branches hang from vdd
+* itself, with no common divider above them: the comparator's offset then moves the threshold about tenfold,
+* where the first detector's shared divider made it twentyfold. The comparator has a bias of its own from a
+* resistor, because good low turns the core off (pg at vdd): a tail copied from pg would then never see
+* current, and good would never rise. en low opens the branches and the bias at the top, so nothing but
+* leakage flows while powered down.
 XIE enb en vdd vss kr_sg_inv
 XSW vde enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm against the branches' megohms
 

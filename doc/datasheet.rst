@@ -71,8 +71,8 @@ reset is released the logic waits for the core, opens the amplifier with cal, an
 at four clocks a bit. It then closes the loop so that the core re-locks at the new code, and searches the
 three low bits again around the first result. The code is held from done until the next reset.
 
-ready is high while en is high, vdd is above the supply-good threshold (kr_supply_good, about 1.5 V with
-74 to 102 mV of hysteresis), the core is above its start-up release and the clock watchdog sees edges. The
+ready is high while en is high, vdd is above the supply-good threshold (kr_supply_good, about 1.5 V, with
+hysteresis), the core is above its start-up release and the clock watchdog sees edges. The
 watchdog's clk_ok rises several microseconds after both the clock and the core are up, so ready also waits
 for a core that regulates. The logic takes ready through two flip-flops, and its search starts only once
 ready is high, so rst_n may be released at any time, even at the start of the supply ramp.
@@ -199,12 +199,17 @@ Same, greatest                                      at most 12.5 uA    12.33 uA 
 Same, lock after the clock returns                  at most 100 us     62.3 to 62.8 us             ff_hot
 Watchdog fall after the last edge, high and low     1.5 to 6 us        2.0 to 3.5 us               six
 Watchdog rise after the clock or the core returns   3 to 10 us         4.9 to 7.4 us               six
-Supply-good rise on a slow ramp                     1.40 to 1.60 V     1.450 to 1.548 V            all
-Supply-good fall; hysteresis                        at least 1.25 V;   1.348 to 1.447 V;           all
-                                                    at least 40 mV     74 to 102 mV
+Supply-good rise on a slow ramp (detector alone,    1.40 to 1.60 V     1.450 to 1.548 V            all
+core current held)
+Supply-good fall; hysteresis (detector alone,       at least 1.25 V;   1.348 to 1.447 V;           all
+core current held)                                  at least 40 mV     74 to 102 mV
 Supply-good detector's current, at the corner's     at most 5 uA       1.95 to 4.45 uA             all
-supply
+supply (detector alone, core current held)
 ==================================================  =================  ==========================  ========
+
+In the block, good low turns the core off, which lowers the rise threshold. On a slow ramp the block's
+hysteresis fails the 40 mV row at ss_cold, and good can toggle several times near either threshold, stopping
+and restarting the core each time.
 
 "six" is tt, ss_cold, ff_hot, sf_cold_low, fs_hot_high and ff_hot_low_lowres (ff, 125 C, 1.62 V, low
 resistors). The supply-good figures are of the detector with both branches hung from vdd and its comparator's
@@ -245,9 +250,9 @@ Output port
 -----------
 
 These figures come from small-signal analyses of branch 0 at the operating point of the whole circuit after
-done, with code 100000 held, the branch filters in and all four loads at one voltage (extracted core
-blocks, output_ac in ``signoff run signoff/klarefcal.toml``). Every operating point is checked to regulate,
-with the taps within 0.14 mV of each other.
+done, with code 100000 held, the branch filters in and all four loads at one voltage through 1 kOhm, with 2 pF
+at each pin (extracted core blocks, output_ac in ``signoff run signoff/klarefcal.toml``). Every operating
+point is checked to regulate, with the taps within 0.14 mV of each other.
 
 ===================================================  ==============  ==============  ==============
 Parameter                                            tt              ss_cold         ff_hot
@@ -258,7 +263,7 @@ Supply rejection at 1 kHz, (di/dvdd)/iout            -29.2 dB        -28.3 dB   
 Supply rejection at 100 kHz                          -5.8 dB         -5.5 dB         -5.2 dB
 Supply rejection at 1 MHz                            -37.2 dB        -32.3 dB        -43.1 dB
 Supply rejection at 10 MHz                           -22.9 dB        -19.2 dB        -25.0 dB
-Worst supply rejection, 10 Hz to 100 MHz             -4.5 dB         -4.1 dB         -4.3 dB
+Worst supply rejection, 10 Hz to 10 MHz              -4.5 dB         -4.1 dB         -4.3 dB
   at                                                 63 kHz          50 kHz          50 kHz
 Output-current noise at 1 kHz (estimate)             23 pA/rtHz      20 pA/rtHz      28 pA/rtHz
 Output-current noise at 1 MHz (estimate)             1.0 pA/rtHz     1.0 pA/rtHz     1.1 pA/rtHz
@@ -270,7 +275,8 @@ volt of supply. Each figure is the worse of the two loads. Below a few kilohertz
 current and the branch follows it. Between about 20 and 200 kHz the loop's gain falls while the branch
 filters have not yet closed, and the rejection is worst there, near -4 dB at 50 to 63 kHz. Above that the
 two filter sections take over, and above a few megahertz the output cascode's drain junction to its n-well
-carries the supply into the output. A supply shared with digital blocks is therefore best kept clean below
+carries the supply into the output. Above 10 MHz the rejection depends on the capacitance at the pin, and it
+is worse with less than 2 pF there. A supply shared with digital blocks is therefore best kept clean below
 200 kHz. In the time domain, 20 mV peak to peak at 1 MHz on vdd moves branch 0 by 0.015 to 0.064 % peak
 to peak after done, and with the clock running and a clean supply it moves by less than 0.0005 % (ripple
 bench). While branch 3's line opens and closes again, the other branches move by at most 0.19 % and are

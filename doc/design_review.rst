@@ -215,8 +215,8 @@ power-down, ready and watchdog circuits close them.
      - output_ac, ripple; sequence (branch_overshoot after the dip and en)
    * - ready taken from a copy of pg rises near 1.15 V at low supply, before the core regulates.
      - medium
-     - kr_supply_good, a bandgap-referred comparator near 1.5 V with 74 to 102 mV of hysteresis, biased
-       from a resistor and from pg, and the start-up's release in ready; a brown-out turns the block off.
+     - kr_supply_good, a bandgap-referred comparator near 1.5 V with hysteresis, biased from a resistor
+       and from pg, and the start-up's release in ready; a brown-out turns the block off.
      - supply_good (its own rows), sequence_slow (slow_ramp_lock, slow_ramp_match on a 1 ms ramp at
        ss_cold), sequence (brownout_ready, brownout_restart)
    * - The start-up's pull-up alone draws about 0.55 uA at tt, five times the 100 nA off limit.
@@ -224,3 +224,8 @@ power-down, ready and watchdog circuits close them.
      - en opens MS's path and the supply-good branches, pg goes to vdd, and the sign reader's replica is
        cut outside calibration; the pull-up then carries nothing.
      - sequence (off_current at tt, off_current_corners and off_current_clocked printed)
+   * - Supply-good hysteresis and worst rejection were given without their conditions (detector alone,
+       2 pF at the pin).
+     - low
+     - The conditions are named, and the block's hysteresis failing 40 mV at ss_cold is stated.
+     - supply_good, output_ac
