@@ -146,6 +146,31 @@ wrdata point_state allv
 """
 STATE_PROBES = ["xdut.pg", "xdut.pcas", "xdut.ma", "xdut.mb"]
 
+# LOADS AT THE PIN
+# The fixture's loads sit at 0.3 V until 120 us, later than any swept point, so the line sweep holds each pin at
+# its load voltage through 1 Ohm instead: branches 0 and 1 at one end of the range and 2 and 3 at the other, then
+# the other way round, so every branch is swept into 0.3 V and into 1.1 V.
+PIN_LOADS = ((0.3, 0.3, 1.1, 1.1), (1.1, 1.1, 0.3, 0.3))  # V, branches 0 to 3 in each sweep
+PIN_OHMS = 1
+
+
+def pin_loads(volts):
+    """A deck edit that holds each branch's pin at its voltage in volts through PIN_OHMS."""
+    if len(volts) != BRANCHES or not all(0 < volt < 1.8 for volt in volts):
+        raise RuntimeError(f"{volts} is not a load voltage for each of the {BRANCHES} branches")
+
+    def edit(text):
+        for branch, volt in enumerate(volts):
+            text, count = re.subn(rf"^VL{branch} lo{branch} 0 PWL\(.*\)$", f"VL{branch} lo{branch} 0 {volt:g}", text,
+                                  flags=re.M)
+            text, found = re.subn(rf"^RL{branch} iout{branch} lo{branch} 1k$", f"RL{branch} iout{branch} lo{branch} "
+                                  f"{PIN_OHMS:g}", text, flags=re.M)
+            if count != 1 or found != 1:
+                raise RuntimeError(f"the load of branch {branch} not found once in the deck")
+        return text
+    return edit
+
+
 # CLOCK
 # With the code held and the logic left out, the clock drives only the watchdog and the latch, which serve
 # calibration, so each swept point runs with the clock stopped low, as a chip that stops it after done. At tt,
@@ -469,6 +494,11 @@ def held_sweep(folder, header, netlist, code, points, set_point, supply="{vdd}",
     return axis, currents
 
 
+def tag(volt):
+    """0.3 as 0v3, for a figure's name."""
+    return f"{volt:g}".replace(".", "v")
+
+
 def environment():
     """Run folder, header, netlist, supply and temperature that signoff gives a command bench."""
     return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
@@ -497,13 +527,19 @@ def main(kind):
         elif kind == "line":
             code = calibrated_code(folder, header, netlist, temp)
             supplies = np.round(np.arange(1.62, 1.985, 0.02), 3)
-            axis, currents, apart = held_points(folder, header, netlist, code, supplies,
-                                                f"option temp = {temp}\n  alterparam supply = $point\n  reset",
-                                                supply="{supply}", unit=" V", start="op")
+            figures, worst = {}, 0.0
+            for volts in PIN_LOADS:
+                axis, currents, apart = held_points(folder, header, netlist, code, supplies,
+                                                    f"option temp = {temp}\n  alterparam supply = $point\n  reset",
+                                                    supply="{supply}", edit=pin_loads(volts), unit=" V", start="op")
+                worst = max(worst, apart)
+                for branch, (volt, current) in enumerate(zip(volts, currents)):
+                    figures[branch, volt] = abs(measure.line_reg_pct_per_v(axis, current, vdd))
             print(f"code = {code}")
-            print(f"tap_apart_mv = {apart:.4f}")
-            for current in currents:
-                print(f"line_pct_per_v = {abs(measure.line_reg_pct_per_v(axis, current, vdd)):.4f}")
+            print(f"tap_apart_mv = {worst:.4f}")
+            for (branch, volt), figure in sorted(figures.items()):
+                print(f"line_pct_per_v = {figure:.4f}")
+                print(f"line_{tag(volt)}_pct_per_v = {figure:.4f}")
         else:
             raise SystemExit(f"unknown sweep {kind}")
     except (RuntimeError, measure.MeasureError) as error:

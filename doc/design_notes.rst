@@ -650,3 +650,12 @@ The regulation check and the model's end codes
    corner: the model bench holds codes 000000 and 111111 on purpose, and there the taps sit about 10 mV
    apart, beyond the 3 mV bound. A sweep at a code held away from a calibration now widens the bound by
    0.45 mV for each code from mid-scale, above the largest referred step (0.40 mV at ff_hot and 125 C).
+
+Line regulation measured into 0.3 V alone
+   The line bench and the crossings' line row took each point with the fixture's loads, which sit at 0.3 V
+   until 120 us, while every swept point ends by 80 us, so line regulation was only ever measured into
+   0.3 V. The bench now holds each pin at its load voltage through 1 Ohm, branches 0 and 1 at 0.3 V and 2 and
+   3 at 1.1 V and then the other way round, and prints every branch at both loads. Into 1.1 V it read
+   1.59 %/V at ff_hot and 0.25 %/V at tt (``signoff sim signoff/klarefcal.toml line``, core extracted),
+   against 0.022 %/V into 0.3 V. The crossings configuration gained the temperature ends at 1.62 V of tt, ss
+   and ff, each with its own resistor corner, for this row alone.

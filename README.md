@@ -49,7 +49,8 @@ specification's are our own in `signoff/klarefcal.toml`.
 | Box temperature coefficient, -25 to 125 C | at most 150 ppm/C | 55.0 to 57.5 ppm/C | 55.0 to 57.4 ppm/C | 55.9 to 58.5 ppm/C | all corners |
 | Box temperature coefficient at typical (stretch) | at most 60 ppm/C | 55.0 ppm/C | 55.0 ppm/C | 56.1 ppm/C | tt |
 | TC sigma over 20 samples, own calibration (stretch) | at most 40 ppm/C | | | 5.1 ppm/C | tt |
-| Line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.008 to 0.021 %/V | 0.009 to 0.022 %/V | 0.010 to 0.022 %/V | all corners |
+| Line regulation, 1.62 to 1.98 V, into 0.3 V | at most 0.5 %/V | 0.008 to 0.021 %/V | 0.009 to 0.022 %/V | 0.010 to 0.022 %/V | all corners |
+| Line regulation into 1.1 V | at most 0.5 %/V | not run | fails at 125 C: 1.59 %/V at ff_hot, 0.25 %/V at tt | not modelled | all corners |
 | Model against transistors, largest current error | at most 1 % | | 0.20 to 0.68 % | | all corners |
 | Residual input offset, 20 samples | at most 0.5 mV | not run | 0.34 mV worst | | all corners |
 | Phase margin of the amplifier loop, filters in and shorted | at least 50 deg | not rerun | 73.7 to 96.4 deg | | all corners |
